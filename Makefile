@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------
+# Makefile    Sugra layouts, netlists, tests and sign-off
+# ------------------------------------------------------------------
+
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+XSCHEMRC := xschem/xschemrc
+XHOME    := $(abspath build/home)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+SOURCES  := $(wildcard sugra/*.py sugra/*/*.py sugra/magic/*.tcl)
+CELLS    := sflash_unit
+SCHEMAS  := sflash_unit sflash_bank
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
+
+.PHONY: all test pytest signoff clean
+
+all: $(GDS) $(NETLISTS)
+
+# ------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------
+
+build/gds/sflash_unit.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
+	$(PY) -m sugra.sflash.unit $@
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+# xschem gives no netlist unless HOME holds a .xschem folder
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
+	mkdir -p $(@D) $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
+	test -s $@
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+test: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; \
+	    echo "stage pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
+	    echo "stage signoff: $$(( $$(date +%s) - start )) s"
+	@echo "open items (signoff/pending):"
+	@grep -Ev '^\s*(#|$$)' signoff/pending
+
+pytest: $(VENV)/ready
+	$(VENV)/bin/pytest -q
+
+# each run fails on FAIL (exit 1) or ERROR (exit 2); OPEN exits 0
+signoff: all
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || exit 1; \
+	    echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+clean:
+	rm -rf build

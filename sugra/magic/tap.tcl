@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------
+# tap.tcl    substrate or well tap strip with met1
+# ------------------------------------------------------------------
+# The calling script sets cell, params (w, in um, and kind ptap or
+# ntap) and gds. Magic's internal unit is 5 nm here.
+
+snap internal
+load $cell -silent
+
+set length [expr {int(round([dict get $params w] / 0.005))}]
+if {[dict get $params kind] eq "ptap"} {
+    set diff psd
+    set contact psc
+} else {
+    set diff nsd
+    set contact nsc
+}
+
+# tap 0.41 um high, contacts 0.12 um inside its edge
+box values 0 0 $length 82
+paint $diff
+paint li
+box values 24 24 [expr {$length - 24}] 58
+paint $contact
+box values 10 24 [expr {$length - 10}] 58
+paint mcon
+box values 0 0 $length 82
+paint m1
+
+if {[dict get $params kind] eq "ntap"} {
+    box values -36 -36 [expr {$length + 36}] 118
+    paint nwell
+}
+
+gds write $gds
+quit -noprompt
