@@ -173,8 +173,11 @@ class Unit:
         row_input = self.row(ROW_INPUT, ROW_INPUT_X, input_edge, True)
         input_track = input_edge + 0.2
 
-        pad_top = max(d.gate[0][3] for d in row_input)
-        t1 = pad_top - 0.08
+        # vin and vref drop from their pads; outp and outn run between
+        # two clk tracks of equal length so that clk couples to both alike
+        pad = row_input[1].gate[0]
+        pin_y = (pad[1] + pad[3]) / 2
+        t1 = pin_y + 0.36
         t2a, t2b, t3 = t1 + TRACK, t1 + 2 * TRACK, t1 + 3 * TRACK
         reset_edge = t3 + 0.15 + 0.16
         row_reset = self.row(ROW_RESET, ROW_RESET_X, reset_edge, False)
@@ -263,17 +266,17 @@ class Unit:
 
         for device in (m0a, m0b):
             c.via(self.gate_stub(device, t1), t1, tech.MET1, tech.MET2)
-        self.track(m0a.gate_x(), m0b.gate_x(), t1)
+        self.track(m7.gate_x(), m8.gate_x(), t1)
         self.up("clk", t1)
         for device in (m7, m9, m10, m8):
             c.via(self.gate_stub(device, t3), t3, tech.MET1, tech.MET2)
         self.track(m7.gate_x(), m8.gate_x(), t3)
         self.up("clk", t3)
         for device, net in ((m1, "vin"), (m2, "vref")):
-            c.via(self.gate_stub(device, t1), t1, tech.MET1, tech.MET3, grow="y")
+            c.via(device.gate_x(), pin_y, tech.MET1, tech.MET3, grow="y")
 
         # port band: met3 lines down to met2 pins
-        for net, high in (("vin", t1), ("vref", t1), ("clk", t3)):
+        for net, high in (("vin", pin_y), ("vref", pin_y), ("clk", t3)):
             self.line(net, PIN_VIA, high)
             c.via(LINE[net], PIN_VIA, tech.MET2, tech.MET3, along="y")
             c.vwire(tech.MET2, LINE[net], 0.0, PIN_VIA)
