@@ -64,3 +64,10 @@ def test_sizes_follow_sizes_toml(built):
     pair = unit.placed["M1"]
     width = pair.diff[3] - pair.diff[1]
     assert width == pytest.approx(sizes["input_pair"]["w"], abs=0.01)
+
+
+def test_tail_finger_count_outside_the_layout_fails(tmp_path):
+    sizes = unit_layout.load_sizes()
+    sizes["tail"]["nf"] = 1
+    with pytest.raises(ValueError, match="tail"):
+        unit_layout.build(sizes, path=tmp_path / "unit.gds", out=tmp_path / "devices")

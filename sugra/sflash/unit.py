@@ -99,7 +99,12 @@ class Unit:
         self.placed = {}
 
     def device(self, section):
+        # every finger is a device of its own, and the tail has two
         size = self.sizes[section]
+        fingers = 2 if section == "tail" else 1
+        if size.get("nf", 1) != fingers:
+            raise ValueError(f"the unit layout draws {section} with nf = {fingers}, "
+                             f"sizes.toml asks for nf = {size.get('nf')}")
         params = {"w": size["w"], "l": size["l"], "nf": 1, "topc": 1, "botc": 0}
         return devices.device(size["kind"], out=self.out, **params)
 
@@ -207,22 +212,14 @@ class Unit:
               EDGE + tech.NWELL_TAP_ENC, well_high)
 
         # supplies to the rails
-        for device in row_input:
-            for k, net in enumerate(device.nets):
-                if net == "vss":
-                    self.supply(device, k, vss_low + tech.TAP_WIDTH)
-        for device in row_reset:
-            for k, net in enumerate(device.nets):
-                if net == "vdd":
-                    self.supply(device, k, vdd_y)
-        for device in row_latch_p:
-            for k, net in enumerate(device.nets):
-                if net == "vdd":
-                    self.supply(device, k, vdd_y + tech.TAP_WIDTH)
-        for device in row_latch_n:
-            for k, net in enumerate(device.nets):
-                if net == "vss":
-                    self.supply(device, k, vss_high)
+        for row, supply, rail_y in ((row_input, "vss", vss_low + tech.TAP_WIDTH),
+                                    (row_reset, "vdd", vdd_y),
+                                    (row_latch_p, "vdd", vdd_y + tech.TAP_WIDTH),
+                                    (row_latch_n, "vss", vss_high)):
+            for device in row:
+                for k, net in enumerate(device.nets):
+                    if net == supply:
+                        self.supply(device, k, rail_y)
 
         # input row tracks
         nets = self.strip_tracks(row_input, input_track)
