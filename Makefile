@@ -4,19 +4,25 @@
 
 PYTHON   ?= python3
 VENV     := .venv
-PY       := $(VENV)/bin/python
+# the tree's own sugra comes first, also in a copy made for a fault
+PY       := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 XSCHEMRC := xschem/xschemrc
 XHOME    := $(abspath build/home)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SOURCES  := $(wildcard sugra/*.py sugra/*/*.py sugra/magic/*.tcl)
-CELLS    := sflash_unit
-SCHEMAS  := sflash_unit sflash_bank
+PRIMITIVES := pair_interdigitated pair_common_centroid mirror \
+              guard_ring_ptap guard_ring_ntap strongarm
+CELLS    := sflash_unit $(PRIMITIVES)
+SCHEMAS  := sflash_unit sflash_bank $(PRIMITIVES)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 
-.PHONY: all test pytest signoff clean
+RINGED   := pair_interdigitated pair_common_centroid mirror \
+            guard_ring_ptap guard_ring_ntap
+
+.PHONY: all test pytest check-layout signoff clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -36,6 +42,10 @@ $(VENV)/ready: pyproject.toml
 build/gds/sflash_unit.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
 	$(PY) -m sugra.sflash.unit $@
 
+$(PRIMITIVES:%=build/gds/%.gds): build/gds/%.gds: $(VENV)/ready $(SOURCES) \
+	    designs/primitives/instances.toml designs/sflash/sizes.toml
+	$(PY) -m sugra.primitives.instances $*
+
 # ------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------
@@ -54,6 +64,8 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
 test: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; \
 	    echo "stage pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory check-layout; \
+	    echo "stage check-layout: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
 	    echo "stage signoff: $$(( $$(date +%s) - start )) s"
 	@echo "open items (signoff/pending):"
@@ -61,6 +73,10 @@ test: all
 
 pytest: $(VENV)/ready
 	$(VENV)/bin/pytest -q
+
+check-layout: $(GDS)
+	$(PY) -m sugra.checks.rings $(RINGED:%=build/gds/%.gds)
+	$(PY) -m sugra.checks.dummies $(GDS)
 
 # each run fails on FAIL (exit 1) or ERROR (exit 2); OPEN exits 0
 signoff: all

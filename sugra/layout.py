@@ -74,17 +74,18 @@ class Canvas:
             self.cells[name] = cell
         return self.cells[name]
 
-    def place(self, name, gds, x, y, mirror_x=False, mirror_y=False):
-        """Place a device cell; mirror_x flips left and right."""
+    def place(self, name, gds, x, y, mirror_x=False, mirror_y=False, rotation=0):
+        """Place a device cell; mirror_x flips left and right, rotation
+        counts quarter turns anticlockwise."""
         cell = self._cell(name, gds)
         if mirror_x and mirror_y:
-            rotation, mirror = 2, False
+            rotation, mirror = rotation + 2, False
         elif mirror_x:
-            rotation, mirror = 2, True
+            rotation, mirror = rotation + 2, True
         elif mirror_y:
-            rotation, mirror = 0, True
+            mirror = True
         else:
-            rotation, mirror = 0, False
+            mirror = False
         trans = db.Trans(rotation, mirror, dbu(x), dbu(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_schematic.py    LVS netlist of the comparator unit schematic
+# test_schematic.py    LVS netlists of the Sugra schematics
 # ------------------------------------------------------------------
 
 import math
@@ -15,8 +15,32 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "xschem" / "sflash_unit.sch"
 RCFILE = ROOT / "xschem" / "xschemrc"
 SIZES = ROOT / "designs" / "sflash" / "sizes.toml"
+INSTANCES = ROOT / "designs" / "primitives" / "instances.toml"
 
 PORTS = ["clk", "vin", "vref", "hit", "vdd", "vss"]
+
+PAIR = {
+    "ports": ["da", "db", "ga", "gb", "s", "vss"],
+    "devices": {"XMA": ["da", "ga", "s", "vss"], "XMB": ["db", "gb", "s", "vss"]},
+}
+
+PRIMITIVES = {
+    "pair_interdigitated": PAIR,
+    "pair_common_centroid": PAIR,
+    "mirror": {
+        "ports": ["ref", "out", "vss"],
+        "devices": {"XMR": ["ref", "ref", "vss", "vss"],
+                    "XMO": ["out", "ref", "vss", "vss"]},
+    },
+    "guard_ring_ptap": {
+        "ports": ["d", "g", "s", "vss"],
+        "devices": {"XM": ["d", "g", "s", "vss"]},
+    },
+    "guard_ring_ntap": {
+        "ports": ["d", "g", "s", "vdd"],
+        "devices": {"XM": ["d", "g", "s", "vdd"]},
+    },
+}
 
 SECTIONS = {
     "XM0":  "tail",
@@ -109,3 +133,64 @@ def test_unit_netlist(tmp_path):
         assert math.isclose(float(parameters["L"]), section["l"], rel_tol=1e-9), name
         assert math.isclose(float(parameters["W"]), section["w"] * section["nf"],
                             rel_tol=1e-9), name
+
+
+def fingers(name, instance):
+    if name.startswith("pair_"):
+        return {"XMA": 2 * instance["pattern"].count("A"),
+                "XMB": 2 * instance["pattern"].count("B")}
+    if name == "mirror":
+        return {"XMR": 2, "XMO": 2 * instance["ratio"]}
+    return {"XM": 1}
+
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVES))
+def test_primitive_netlist(name, tmp_path):
+    schematic = ROOT / "xschem" / (name + ".sch")
+    lines = logical_lines(netlist(schematic, tmp_path / "netlist", tmp_path / "home"))
+    instance = tomllib.loads(INSTANCES.read_text())[name]
+    expected = PRIMITIVES[name]
+
+    # ports
+    subckt = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    assert len(subckt) == 1
+    assert subckt[0][1] == name
+    assert subckt[0][2:] == expected["ports"]
+
+    # devices
+    devices = [line.split() for line in lines if line[:1].upper() == "X"]
+    assert len(devices) == len(expected["devices"])
+    assert sorted(device[0] for device in devices) == sorted(expected["devices"])
+
+    # sizes
+    counts = fingers(name, instance)
+    for device in devices:
+        device_name, model = device[0], device[5]
+        parameters = dict(word.split("=", 1) for word in device[6:])
+        assert device[1:5] == expected["devices"][device_name], device_name
+        assert model == "sky130_fd_pr__" + instance["kind"], device_name
+        assert set(parameters) <= {"L", "W", "nf", "m"}, device_name
+        assert int(parameters["nf"]) == counts[device_name], device_name
+        assert math.isclose(float(parameters["L"]), instance["l"],
+                            rel_tol=1e-9), device_name
+        assert math.isclose(float(parameters["W"]), instance["w"] * counts[device_name],
+                            rel_tol=1e-9), device_name
+
+
+def test_strongarm_netlist(tmp_path):
+    schematic = ROOT / "xschem" / "strongarm.sch"
+    lines = logical_lines(netlist(schematic, tmp_path / "netlist", tmp_path / "home"))
+
+    # top cell
+    subckt = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    assert [words[1] for words in subckt] == ["strongarm", "sflash_unit"]
+    assert subckt[0][2:] == PORTS
+
+    # unit instance
+    top = lines[lines.index(" ".join(subckt[0])):]
+    top = top[:next(index for index, line in enumerate(top)
+                    if line.lower().startswith(".ends"))]
+    instances = [line.split() for line in top if line[:1].upper() == "X"]
+    assert len(instances) == 1
+    assert instances[0][-1] == "sflash_unit"
+    assert instances[0][1:-1] == PORTS

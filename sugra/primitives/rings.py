@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# rings.py    p+ and n+ tap rings around a group
+# ------------------------------------------------------------------
+
+from sugra import devices, tech
+
+SIDES = ("bottom", "top", "left", "right")
+
+
+def guard_ring(canvas, kind, box, net, margin=0.4, out=None):
+    """Draw a closed tap ring around box (x1, y1, x2, y2); return ports.
+
+    The bottom and top strips run the full width and the side strips
+    fit between them, so that no two contact arrays overlap.
+    """
+    width = tech.TAP_WIDTH
+    x1, y1, x2, y2 = box
+    x1, y1 = x1 - margin - width, y1 - margin - width
+    x2, y2 = x2 + margin + width, y2 + margin + width
+    across = round(x2 - x1, 2)
+    up = round(y2 - y1 - 2 * width, 2)
+    x2, y2 = x1 + across, y1 + up + 2 * width
+
+    strips = {
+        "bottom": (devices.device(kind, out=out, w=across), (x1, y1), 0),
+        "top":    (devices.device(kind, out=out, w=across), (x1, y2 - width), 0),
+        "left":   (devices.device(kind, out=out, w=up), (x1 + width, y1 + width), 1),
+        "right":  (devices.device(kind, out=out, w=up), (x2, y1 + width), 1),
+    }
+    for side in SIDES:
+        (name, gds), (x, y), rotation = strips[side]
+        canvas.place(name, gds, x, y, rotation=rotation)
+
+    if kind == "ntap":
+        enclosure = tech.NWELL_TAP_ENC
+        canvas.box(tech.NWELL, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    ports = {net: (tech.MET1, (x1 + x2) / 2, y1 + width / 2)}
+    return ports, (x1, y1, x2, y2)
+
+
+def guard_ring_ptap(canvas, box, net="vss", **options):
+    return guard_ring(canvas, "ptap", box, net, **options)
+
+
+def guard_ring_ntap(canvas, box, net="vdd", **options):
+    return guard_ring(canvas, "ntap", box, net, **options)

@@ -1,0 +1,267 @@
+# ------------------------------------------------------------------
+# test_checks.py    ring and dummy checks on planted and real GDS
+# ------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import pytest
+
+from cases import planted
+from sugra import ROOT
+from sugra.checks import dummies, rings
+from sugra.sflash import unit as unit_layout
+
+
+def gds(tmp_path, drawing):
+    return drawing.write(tmp_path / f"{drawing.name}.gds")
+
+
+def failed(result, *words):
+    assert not result.passed, result.line
+    for word in words:
+        assert word in result.message, result.line
+    return result
+
+
+def passed(result, *words):
+    assert result.passed, result.line
+    for word in words:
+        assert word in result.message, result.line
+    return result
+
+
+@pytest.fixture(scope="module")
+def unit_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("unit")
+    path, _ = unit_layout.build(path=folder / "sflash_unit.gds", out=folder / "devices")
+    return path
+
+
+# ------------------------------------------------------------------
+# Unreadable input
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("check", [rings.check, dummies.check])
+def test_missing_gds_fails(tmp_path, check):
+    result = failed(check(tmp_path / "absent.gds"), "no GDS file")
+    assert result.cell == "absent"
+
+
+@pytest.mark.parametrize("check", [rings.check, dummies.check])
+def test_garbled_gds_fails(tmp_path, check):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x1c\x00\x02 not a stream " * 8)
+    failed(check(path), "cannot be read")
+
+
+@pytest.mark.parametrize("check", [rings.check, dummies.check])
+def test_truncated_gds_fails(tmp_path, check):
+    whole = gds(tmp_path, planted.ring_closed()).read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    failed(check(path), "cannot be read")
+
+
+@pytest.mark.parametrize("check", [rings.check, dummies.check])
+def test_gds_without_a_top_cell_fails(tmp_path, check):
+    failed(check(gds(tmp_path, planted.no_top_cell())), "no top cell")
+
+
+@pytest.mark.parametrize("check", [rings.check, dummies.check])
+def test_gds_with_two_top_cells_fails(tmp_path, check):
+    failed(check(gds(tmp_path, planted.two_top_cells())), "2 top cells")
+
+
+@pytest.mark.parametrize("check", [rings.check, dummies.check])
+def test_empty_top_cell_fails(tmp_path, check):
+    result = failed(check(gds(tmp_path, planted.empty())), "empty")
+    assert result.cell == "empty"
+
+
+# ------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------
+
+def test_closed_pplus_ring_passes(tmp_path):
+    result = passed(rings.check(gds(tmp_path, planted.ring_closed())),
+                    "1 ring(s)", "2 gate(s)", "1 p+")
+    assert result.line.startswith("PASS rings ring_closed: ")
+
+
+def test_nplus_ring_in_nwell_passes(tmp_path):
+    passed(rings.check(gds(tmp_path, planted.ring_nwell())), "1 ring(s)", "1 gate(s)", "1 n+")
+
+
+def test_each_kind_of_ring_is_counted(tmp_path):
+    passed(rings.check(gds(tmp_path, planted.two_rings())),
+           "2 ring(s)", "3 gate(s)", "1 p+, 1 n+")
+
+
+def test_ring_with_a_segment_missing_fails(tmp_path):
+    result = failed(rings.check(gds(tmp_path, planted.ring_open())), "not closed")
+    assert result.line.startswith("FAIL rings ring_open: ")
+
+
+def test_device_outside_the_ring_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_device_outside())),
+           "1 of 2 gate(s)", "outside every ring", "(6.100, 1.300)")
+
+
+def test_gate_on_the_hole_edge_passes(tmp_path):
+    passed(rings.check(gds(tmp_path, planted.ring_gate_at_edge(0.0))))
+
+
+def test_gate_one_grid_step_into_the_tap_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_gate_at_edge(0.005))), "outside every ring")
+
+
+def test_implant_flush_with_the_tap_passes(tmp_path):
+    passed(rings.check(gds(tmp_path, planted.ring_implant(0.0))), "p+")
+
+
+def test_implant_one_grid_step_short_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_implant(-0.005))),
+           "not wholly under one implant")
+
+
+def test_ring_without_implant_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_no_implant())),
+           "not wholly under one implant", "not covered")
+
+
+def test_ring_under_both_implants_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_both_implants())),
+           "not wholly under one implant", "both nsdm and psdm")
+
+
+def test_pplus_ring_in_nwell_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_pplus_in_nwell())), "p+ ring", "nwell")
+
+
+def test_nplus_ring_outside_nwell_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.ring_nplus_outside_nwell())),
+           "n+ ring", "not wholly inside nwell")
+
+
+def test_cell_without_tap_fails(tmp_path):
+    failed(rings.check(gds(tmp_path, planted.matched())), "no tap")
+
+
+def test_unit_has_rails_but_no_ring(unit_gds):
+    result = failed(rings.check(unit_gds), "not closed", "3 open tap shape(s)")
+    assert result.cell == "sflash_unit"
+
+
+# ------------------------------------------------------------------
+# Dummies
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_matched_row_with_both_dummies_passes(tmp_path, kind):
+    result = passed(dummies.check(gds(tmp_path, planted.matched(kind=kind))),
+                    "1 matched row(s)")
+    assert result.line.startswith(f"PASS dummies matched_{kind}: ")
+
+
+@pytest.mark.parametrize("missing,named,clear", [
+    ("left", "on the left", "right"),
+    ("right", "on the right", "left"),
+    ("both", "on the left and right", None),
+])
+def test_matched_row_without_an_end_dummy_fails(tmp_path, missing, named, clear):
+    result = failed(dummies.check(gds(tmp_path, planted.matched(missing))),
+                    "end dummy missing", named)
+    if clear:
+        assert clear not in result.message
+
+
+@pytest.mark.parametrize("rotation,missing,named", [
+    (1, None, None),
+    (1, "left", "on the bottom"),
+    (1, "right", "on the top"),
+    (3, "left", "on the top"),
+])
+def test_vertical_row_takes_its_ends_along_y(tmp_path, rotation, missing, named):
+    result = dummies.check(gds(tmp_path, planted.matched(missing, rotation=rotation)))
+    if named:
+        failed(result, "end dummy missing", named)
+    else:
+        passed(result, "1 matched row(s)")
+
+
+def test_shortest_matched_row_passes(tmp_path):
+    passed(dummies.check(gds(tmp_path, planted.row("pair", *planted.PAIR))), "1 matched row(s)")
+
+
+def test_two_devices_without_dummies_fail(tmp_path):
+    drawing = planted.row("bare_pair", ["ga", "gb"], ["da", "s", "db"])
+    failed(dummies.check(gds(tmp_path, drawing)), "2 fingers", "on the left and right")
+
+
+def test_end_finger_with_its_drain_apart_is_no_dummy(tmp_path):
+    failed(dummies.check(gds(tmp_path, planted.pair_open_dummy())),
+           "end dummy missing on the right")
+
+
+def test_multi_finger_device_is_no_matched_row(tmp_path):
+    passed(dummies.check(gds(tmp_path, planted.row("single", *planted.SINGLE))),
+           "no matched row", "4 transistor(s)")
+
+
+def test_one_finger_diffusions_are_no_row(tmp_path):
+    passed(dummies.check(gds(tmp_path, planted.ring_closed())),
+           "no matched row", "2 diffusion(s)")
+
+
+def test_cell_without_diffusion_fails(tmp_path):
+    failed(dummies.check(gds(tmp_path, planted.no_diffusion())), "no diffusion")
+
+
+def test_gate_without_implant_fails(tmp_path):
+    failed(dummies.check(gds(tmp_path, planted.gate_without_implant())),
+           "extracts as 0 transistors")
+
+
+def test_gate_off_the_diffusion_end_fails(tmp_path):
+    failed(dummies.check(gds(tmp_path, planted.gate_off_the_end())),
+           "extraction reported", "gate shape ignored")
+
+
+def test_unit_has_no_matched_row(unit_gds):
+    result = passed(dummies.check(unit_gds), "no matched row", "28 transistor(s)")
+    assert result.cell == "sflash_unit"
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def command(check, *paths):
+    return subprocess.run([sys.executable, "-m", f"sugra.checks.{check}", *map(str, paths)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("check,good,bad", [
+    ("rings", planted.ring_closed, planted.ring_open),
+    ("dummies", planted.matched, lambda: planted.matched("left")),
+])
+def test_command_exit_codes(tmp_path, check, good, bad):
+    good_path = gds(tmp_path, good())
+    bad_path = gds(tmp_path, bad())
+
+    run = command(check, good_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.startswith(f"PASS {check} ")
+
+    run = command(check, bad_path)
+    assert run.returncode == 1
+    assert run.stdout.startswith(f"FAIL {check} ")
+
+    run = command(check, good_path, bad_path, tmp_path / "absent.gds")
+    assert run.returncode == 1
+    verdicts = [line.split()[0] for line in run.stdout.splitlines()]
+    assert verdicts == ["PASS", "FAIL", "FAIL"]
+
+    assert command(check).returncode == 2
+    assert command(check, "--no-such-option", good_path).returncode == 2

@@ -1,0 +1,28 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------
+* mirror.sym    Symbol of the current mirror
+* ------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -80 -100 80 {}
+L 4 100 -80 100 80 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=ref dir=in}
+L 4 -120 -60 -100 -60 {}
+T {ref} -95 -64 0 0 0.2 0.2 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=out dir=out}
+L 4 100 -60 120 -60 {}
+T {out} 95 -64 0 1 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+L 4 0 80 0 100 {}
+T {vss} -4 63 0 0 0.2 0.2 {}
+T {@symname} -60 20 0 0 0.3 0.3 {}
+T {@name} 105 -105 0 0 0.2 0.2 {}
