@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES  := $(wildcard sugra/*.py sugra/*/*.py sugra/magic/*.tcl)
 PRIMITIVES := pair_interdigitated pair_common_centroid mirror \
               guard_ring_ptap guard_ring_ntap strongarm
-CELLS    := sflash_unit $(PRIMITIVES)
+CELLS    := sflash_unit sflash_bank $(PRIMITIVES)
 SCHEMAS  := sflash_unit sflash_bank $(PRIMITIVES)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
@@ -22,7 +22,7 @@ NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 RINGED   := pair_interdigitated pair_common_centroid mirror \
             guard_ring_ptap guard_ring_ntap
 
-.PHONY: all test pytest check-layout signoff clean
+.PHONY: all test pytest check-layout signoff sizes clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -42,16 +42,28 @@ $(VENV)/ready: pyproject.toml
 build/gds/sflash_unit.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
 	$(PY) -m sugra.sflash.unit $@
 
+build/gds/sflash_bank.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
+	$(PY) -m sugra.sflash.bank $@
+
 $(PRIMITIVES:%=build/gds/%.gds): build/gds/%.gds: $(VENV)/ready $(SOURCES) \
 	    designs/primitives/instances.toml designs/sflash/sizes.toml
 	$(PY) -m sugra.primitives.instances $*
+
+# ------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------
+
+# not part of all: a 200-sample Monte Carlo, rerun after a change of target or kit
+sizes: $(VENV)/ready build/netlist/sflash_unit.spice
+	$(PY) -m sugra.sizing
 
 # ------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------
 
 # xschem gives no netlist unless HOME holds a .xschem folder
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEMRC)
+# a block's netlist holds its subcircuits, so every schematic is a source
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCHEMRC)
 	mkdir -p $(@D) $(XHOME)/.xschem
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
@@ -75,7 +87,7 @@ pytest: $(VENV)/ready
 	$(VENV)/bin/pytest -q
 
 check-layout: $(GDS)
-	$(PY) -m sugra.checks.rings $(RINGED:%=build/gds/%.gds)
+	$(PY) -m sugra.checks.rings $(RINGED:%=build/gds/%.gds) build/gds/sflash_bank.gds
 	$(PY) -m sugra.checks.dummies $(GDS)
 
 # each run fails on FAIL (exit 1) or ERROR (exit 2); OPEN exits 0

@@ -188,8 +188,9 @@ their benches.
      - cm_range holds the unit's decision time, late-decision bound
        included, to 1.0 ns, or times it from the bank's clk pin against
        1.5 ns.
-     - cm_range at three corners (not built yet)
-     - not built yet, rule written down, unit over budget at tt
+     - cm_range at three corners (benches/cm_range.sp, section 3.4)
+     - still open: the rule is built into cm_range, and the unit misses
+       its 1.0 ns at every corner
 
 3.1 Trip point memory
 ---------------------
@@ -296,6 +297,47 @@ below.
      - -0.66
      - -0.66
      - 0
+
+3.4 Decision time of the extracted unit
+---------------------------------------
+
+benches/cm_range.sp takes the unit's trip point and its decision time in
+both directions at vref from 0.5 V to 1.4 V, with 20 fF on hit, and adds
+the late-decision bound tau ln(10^6) to the slower direction. The run
+of ``signoff sim signoff/sflash.toml cm_range`` on the extracted unit
+gave the times below at vref = 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - t(1 mV), falling (ns)
+     - tau, falling (ps)
+     - With the bound (ns)
+   * - tt
+     - 1.98
+     - 141
+     - 3.93
+   * - ss_hot
+     - 2.76
+     - 235
+     - 6.01
+   * - ff_cold
+     - 1.53
+     - 98
+     - 2.88
+
+The same bench on the schematic unit gives 0.69 ns and 39 ps at tt, so
+the layout parasitics triple the decision time. Each of outp and outn
+carries about 5.6 fF of wiring in the extraction, about 1.2 fF of it to
+clk and 0.95 fF between the two. The unit's share of the timing budget, 1.0 ns with
+the bound, is out of reach even for the schematic at ss_hot, where tau
+is 64 ps and the bound alone is 0.88 ns. The common-mode range is
+therefore empty at every corner, and below vref = 0.8 V no trip point
+is found within the evaluation phase. The cm_low and cm_high rows are
+printed as stretch rows, and the decision time is judged by the timing
+row when the logic is built.
 
 4. Runs
 =======

@@ -53,12 +53,21 @@ def _boxes(layout, cell, layer):
 # ------------------------------------------------------------------
 
 class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 1.0 / UNIT
+    def __init__(self, name, parent=None):
+        """A cell of its own, or with parent a new cell in the parent's layout."""
+        if parent:
+            self.layout = parent.layout
+            self.cells = parent.cells
+        else:
+            self.layout = db.Layout()
+            self.layout.dbu = 1.0 / UNIT
+            self.cells = {}
         self.top = self.layout.create_cell(name)
         self.name = name
-        self.cells = {}
+
+    def instance(self, child, x, y):
+        """Place a cell drawn on a child canvas of this one."""
+        self.top.insert(db.CellInstArray(child.top.cell_index(), db.Trans(0, False, dbu(x), dbu(y))))
 
     def layer(self, layer):
         return self.layout.layer(*layer)

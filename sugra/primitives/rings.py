@@ -7,11 +7,13 @@ from sugra import devices, tech
 SIDES = ("bottom", "top", "left", "right")
 
 
-def guard_ring(canvas, kind, box, net, margin=0.4, out=None):
+def guard_ring(canvas, kind, box, net, margin=0.4, out=None, filled=True):
     """Draw a closed tap ring around box (x1, y1, x2, y2); return ports.
 
     The bottom and top strips run the full width and the side strips
-    fit between them, so that no two contact arrays overlap.
+    fit between them, so that no two contact arrays overlap. An n+
+    ring fills its inside with n-well unless filled is False, when the
+    well follows the ring alone.
     """
     width = tech.TAP_WIDTH
     x1, y1, x2, y2 = box
@@ -31,9 +33,16 @@ def guard_ring(canvas, kind, box, net, margin=0.4, out=None):
         (name, gds), (x, y), rotation = strips[side]
         canvas.place(name, gds, x, y, rotation=rotation)
 
-    if kind == "ntap":
+    if kind == "ntap" and filled:
         enclosure = tech.NWELL_TAP_ENC
         canvas.box(tech.NWELL, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    elif kind == "ntap":
+        # the taps' own wells are narrower than nwell.1
+        enclosure = (tech.NWELL_WIDTH - width) / 2 + tech.GRID
+        for bx1, by1, bx2, by2 in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                                   (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+            canvas.box(tech.NWELL, bx1 - enclosure, by1 - enclosure,
+                       bx2 + enclosure, by2 + enclosure)
     ports = {net: (tech.MET1, (x1 + x2) / 2, y1 + width / 2)}
     return ports, (x1, y1, x2, y2)
 

@@ -27,7 +27,6 @@ ROW_INPUT = [
     ("M4",  "latch_n",    ("dn2", "outp")),
 ]
 ROW_INPUT_X = [-3.0, -1.8, -0.6, 0.6, 1.8, 3.0]
-ROW_INPUT_GATE = ["outp", "vin", "clk", "clk", "vref", "outn"]
 
 ROW_RESET = [
     ("M7",  "reset_p", ("outn", "vdd")),
@@ -38,7 +37,6 @@ ROW_RESET = [
     ("M8",  "reset_p", ("vdd", "outp")),
 ]
 ROW_RESET_X = [-4.2, -3.0, -1.5, 1.5, 3.0, 4.2]
-ROW_RESET_GATE = ["clk", "outp", "clk", "clk", "outn", "clk"]
 
 COLUMNS_X = [-4.2, -3.0, -1.8, -0.6, 0.6, 1.8, 3.0, 4.2]
 COLUMN_GATE = ["qb", "q", "set", "outn", "outp", "rst", "qb", "q"]
@@ -74,7 +72,7 @@ LINE = {
 
 # y of the port band: bank trunks pass under the unit on met3
 BAND_TOP = 2.35
-PIN_VIA  = 2.2
+PIN_VIA  = 2.4
 
 
 def load_sizes(path=SIZES):
@@ -87,9 +85,10 @@ def load_sizes(path=SIZES):
 # ------------------------------------------------------------------
 
 class Unit:
-    def __init__(self, sizes, name="sflash_unit", out=None):
+    def __init__(self, sizes, name="sflash_unit", out=None, parent=None, labels=True):
         self.sizes = sizes
-        self.canvas = Canvas(name)
+        self.canvas = Canvas(name, parent)
+        self.labels = labels
         self.out = out
         self.pins = {}
         self.placed = {}
@@ -328,10 +327,14 @@ class Unit:
 
         self.pins["vss"] = (tech.MET1, 0.0, vss_low + tech.TAP_WIDTH / 2)
         self.pins["vdd"] = (tech.MET1, 0.0, vdd_y + tech.TAP_WIDTH / 2)
-        for net, (layer, x, y) in self.pins.items():
-            c.label(layer, x, y, net)
+        # a unit inside a block carries no labels of its own, so that its
+        # clk and hit never name a net of the block
+        if self.labels:
+            for net, (layer, x, y) in self.pins.items():
+                c.label(layer, x, y, net)
         c.box(tech.PRBND, -EDGE, 0.0, EDGE, top)
         self.height = top
+        self.rails = {"vss_low": vss_low, "vdd": vdd_y, "vss_high": vss_high}
         return c
 
     def strip_tracks(self, row, y):
@@ -349,8 +352,8 @@ class Unit:
             self.track(min(xs), max(xs), y)
 
 
-def strongarm(sizes=None, name="strongarm", out=None):
+def strongarm(sizes=None, name="strongarm", out=None, parent=None, labels=True):
     """The comparator unit; returns its Unit, whose canvas holds the cell."""
-    unit = Unit(sizes or load_sizes(), name=name, out=out)
+    unit = Unit(sizes or load_sizes(), name=name, out=out, parent=parent, labels=labels)
     unit.draw()
     return unit

@@ -1,3 +1,3 @@
 # ------------------------------------------------------------------
-# __init__.py    planted layouts for the layout check tests
+# __init__.py    own test inputs: planted layouts, bank models
 # ------------------------------------------------------------------

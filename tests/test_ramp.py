@@ -1,0 +1,507 @@
+# ------------------------------------------------------------------
+# test_ramp.py    bank ramp figures on model banks
+# ------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.special import erfinv
+
+from cases import banks
+from sugra import ROOT
+from sugra.analysis import ramp
+from sugra.analysis.ramp import RampError
+
+SEEDS = range(200)
+
+
+def measure(tmp_path, offsets, steps=None, **options):
+    path = banks.write(tmp_path / "bank_ramp.txt", offsets, steps, **options)
+    values, notes = ramp.analyse(path, banks.VREF, banks.VDD)
+    return dict(values), notes
+
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "sugra.analysis.ramp", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def printed(output):
+    figures = {}
+    for line in output.splitlines():
+        if not line.startswith("note:"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def on_grid(offsets):
+    # Halfway between 1 mV samples, so the midpoint rule reads them exactly
+    return (np.floor(np.asarray(offsets) * 1e3) + 0.5) * 1e-3
+
+
+# ------------------------------------------------------------------
+# Midpoint rule
+# ------------------------------------------------------------------
+# The short form puts 8 mV between samples near vref, so the first
+# sample at 1 would read 4 mV high on every unit.
+
+@pytest.mark.parametrize("mean, steps", [
+    (0.0, banks.short_ramp()),
+    (0.005, banks.short_ramp()),
+    (-0.005, banks.short_ramp()),
+    (0.0, np.arange(-130, 131, 5) * 1e-3),
+])
+def test_offset_bias_over_many_banks(tmp_path, mean, steps):
+    path = tmp_path / "bank_ramp.txt"
+    rising, falling = [], []
+    for seed in range(300):
+        offsets = banks.drawn(seed, mean=mean)
+        table = ramp.read(banks.write(path, offsets, steps), banks.VDD)
+        rising.append(ramp.crossings(table.up_vin, table.up_hits).points - banks.VREF - offsets)
+        falling.append(ramp.crossings(table.down_vin, ~table.down_hits).points - banks.VREF - offsets)
+    assert abs(np.mean(rising)) < 1e-4
+    assert abs(np.mean(falling)) < 1e-4
+
+    # The quantisation is still there, unit by unit
+    assert np.std(rising) > 1e-3
+
+
+@pytest.mark.parametrize("mean", [0.005, -0.005])
+def test_mean_offset_keeps_its_sign(tmp_path, mean):
+    draws = banks.drawn(7)
+    offsets = on_grid(draws - np.mean(draws) + mean)
+    values, _ = measure(tmp_path, offsets, banks.long_ramp())
+    assert values["mean_offset_mv"] == pytest.approx(np.mean(offsets) * 1e3, abs=1e-6)
+    assert values["sigma_mv"] == pytest.approx(np.std(offsets, ddof=1) * 1e3, abs=1e-6)
+    assert math.copysign(1, values["mean_offset_mv"]) == math.copysign(1, mean)
+
+
+# ------------------------------------------------------------------
+# Censored units
+# ------------------------------------------------------------------
+
+def test_units_beyond_both_ends(tmp_path):
+    offsets = banks.drawn(3)
+    offsets[4] = -0.140
+    offsets[20] = 0.150
+    values, notes = measure(tmp_path, offsets)
+    assert values["censored_units"] == 2
+    assert notes[0] == "units beyond the ramp, placed at its ends: 4, 20"
+
+    # Placed at the ends and the run goes on
+    placed = ramp.crossings(*rising(tmp_path)).points - banks.VREF
+    assert placed[4] == pytest.approx(-0.130)
+    assert placed[20] == pytest.approx(0.130)
+    assert values["sigma_mv"] == pytest.approx(np.std(placed, ddof=1) * 1e3)
+    assert "fit_sigma_mv" in values
+    assert "threshold_error_sigma" in values
+
+
+def rising(tmp_path):
+    table = ramp.read(tmp_path / "bank_ramp.txt", banks.VDD)
+    return table.up_vin, table.up_hits
+
+
+def test_units_just_inside_both_ends(tmp_path):
+    offsets = banks.drawn(3)
+    offsets[4] = -0.125
+    offsets[20] = 0.125
+    values, notes = measure(tmp_path, offsets)
+    assert values["censored_units"] == 0
+    assert notes == []
+    placed = ramp.crossings(*rising(tmp_path)).points - banks.VREF
+    assert placed[4] == pytest.approx(-0.123)
+    assert placed[20] == pytest.approx(0.123)
+
+
+def test_unit_censored_on_the_falling_ramp_only(tmp_path):
+    # A memory of 20 mV moves the falling trip of a unit at -125 mV below the window
+    offsets = banks.drawn(3)
+    offsets[9] = -0.125
+    memory = np.zeros(banks.UNITS)
+    memory[9] = 0.020
+    values, _ = measure(tmp_path, offsets, memory=memory)
+    assert values["censored_units"] == 1
+
+
+# ------------------------------------------------------------------
+# Toggles
+# ------------------------------------------------------------------
+# Unit 5 trips at +10 mV, between the short-form samples 13 (+4 mV)
+# and 14 (+12 mV).
+
+def toggled_bank(tmp_path, toggles):
+    offsets = banks.drawn(11)
+    offsets[5] = 0.010
+    values, notes = measure(tmp_path, offsets, toggles=toggles)
+    table = ramp.read(tmp_path / "bank_ramp.txt", banks.VDD)
+    trip = ramp.crossings(table.up_vin, table.up_hits).points[5] - banks.VREF
+    return values, notes, trip
+
+
+def test_unit_changing_once_is_not_toggled(tmp_path):
+    values, notes, trip = toggled_bank(tmp_path, [])
+    assert values["toggled_units"] == 0
+    assert trip == pytest.approx(0.008)
+
+
+def test_unit_toggling_twice(tmp_path):
+    values, notes, trip = toggled_bank(tmp_path, [("up", 0, 5)])
+    assert values["toggled_units"] == 1
+    assert values["censored_units"] == 0
+    assert notes[0] == "units that change more than once in a direction: 5"
+    assert trip == pytest.approx(0.008)
+
+
+def test_unit_with_a_glitch_below_its_trip(tmp_path):
+    values, _, trip = toggled_bank(tmp_path, [("up", 8, 5)])
+    assert values["toggled_units"] == 1
+    assert trip == pytest.approx(0.008)
+
+
+def test_unit_toggling_in_both_directions_counts_once(tmp_path):
+    values, _, _ = toggled_bank(tmp_path, [("up", 8, 5), ("down", 20, 5), ("down", 3, 12)])
+    assert values["toggled_units"] == 2
+
+
+# ------------------------------------------------------------------
+# Nominal run
+# ------------------------------------------------------------------
+
+def test_every_unit_at_one_sample(tmp_path):
+    values, notes = measure(tmp_path, np.zeros(banks.UNITS))
+    assert values["sigma_mv"] == 0
+    assert values["mean_offset_mv"] == pytest.approx(0, abs=1e-9)
+    assert not {"fit_sigma_mv", "fit_centre_mv", "fit_sigma_error_pct",
+                "threshold_error_sigma"} & set(values)
+    assert "sigma_mv is 0" in notes[0]
+
+
+def test_nominal_command_exits_zero(tmp_path):
+    path = banks.write(tmp_path / "bank_ramp.txt", np.full(banks.UNITS, 0.002))
+    run = command(path, "--vref", banks.VREF, "--vdd", banks.VDD)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[0] == "sigma_mv = 0.0000"
+    assert lines[1] == "mean_offset_mv = 0.0000"
+    assert "fit_sigma_mv" not in run.stdout
+    assert lines[-1].startswith("note: every unit trips at the same rising sample")
+
+
+@pytest.mark.parametrize("groups, fitted", [(2, False), (3, True)])
+def test_fit_needs_two_samples_between_the_ends(tmp_path, groups, fitted):
+    # Groups 8 mV apart leave groups - 1 samples with 0 < n_H < 31
+    offsets = np.array_split(np.zeros(banks.UNITS), groups)
+    offsets = np.concatenate([part + 0.008 * index for index, part in enumerate(offsets)])
+    values, notes = measure(tmp_path, offsets - 0.008)
+    assert values["sigma_mv"] > 0
+    assert ("fit_sigma_mv" in values) == fitted
+    assert any("too few for the fit" in note for note in notes) != fitted
+
+
+# ------------------------------------------------------------------
+# Memory
+# ------------------------------------------------------------------
+
+def test_memory_recovered(tmp_path):
+    offsets = on_grid(banks.drawn(5))
+    values, _ = measure(tmp_path, offsets, banks.long_ramp(), memory=0.006)
+    assert values["memory_mv_worst"] == pytest.approx(6, abs=1e-6)
+    assert values["mean_offset_up_mv"] - values["mean_offset_down_mv"] == pytest.approx(6, abs=1e-6)
+    assert values["mean_offset_up_mv"] == pytest.approx(np.mean(offsets) * 1e3 + 3, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.008), (0.008, 0.004), (0.008, -0.010), (-0.010, 0.008)])
+def test_worst_memory_of_one_unit(tmp_path, first, second):
+    # Falling trips taken from a second bank, so that one may lie above the rising trip
+    rising = on_grid(banks.drawn(5))
+    falling = rising.copy()
+    falling[[3, 17]] -= first, second
+    up, up_hits, _, _ = banks.decisions(rising, banks.long_ramp())
+    _, _, down, down_hits = banks.decisions(falling, banks.long_ramp())
+    path = tmp_path / "bank_ramp.txt"
+    path.write_text(banks.table(up, up_hits, down, down_hits))
+    values = dict(ramp.analyse(path, banks.VREF, banks.VDD)[0])
+    assert values["memory_mv_worst"] == pytest.approx(max(abs(first), abs(second)) * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, up, down, worse", [
+    (0.0005, 3.5, -2.5, 3.5),
+    (-0.0005, 2.5, -3.5, -3.5),
+    (-0.0055, -2.5, -8.5, -8.5),
+    (0.0055, 8.5, 2.5, 8.5),
+])
+def test_mean_offset_takes_the_worse_direction(tmp_path, offset, up, down, worse):
+    offsets = np.full(banks.UNITS, offset)
+    values, _ = measure(tmp_path, offsets, banks.long_ramp(), memory=0.006)
+    assert values["mean_offset_up_mv"] == pytest.approx(up, abs=1e-6)
+    assert values["mean_offset_down_mv"] == pytest.approx(down, abs=1e-6)
+    assert values["mean_offset_mv"] == pytest.approx(worse, abs=1e-6)
+
+
+def test_falling_block_first(tmp_path):
+    path = banks.write(tmp_path / "bank_ramp.txt", banks.drawn(5), memory=0.006)
+    header, *lines = path.read_text().splitlines()
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text("\n".join([header] + [line for line in lines if line.startswith("down")]
+                                 + [line for line in lines if line.startswith("up")]) + "\n")
+    assert ramp.analyse(swapped, banks.VREF, banks.VDD) == ramp.analyse(path, banks.VREF, banks.VDD)
+
+
+# ------------------------------------------------------------------
+# Fit of Eq. 5
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def short_form_fits(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fits")
+    fits = [measure(folder, banks.drawn(seed))[0] for seed in SEEDS]
+    return {name: np.array([values[name] for values in fits])
+            for name in ("fit_sigma_mv", "fit_sigma_error_pct", "sigma_mv")}
+
+
+def test_fit_is_unbiased_over_many_banks(short_form_fits):
+    fitted = short_form_fits["fit_sigma_mv"]
+    assert abs(np.mean(fitted) - banks.SIGMA * 1e3) < 3 * np.std(fitted, ddof=1) / math.sqrt(len(fitted))
+
+    # The fit_recovery row on ideal banks
+    assert abs(np.mean(short_form_fits["fit_sigma_error_pct"])) < 6
+
+
+@pytest.mark.parametrize("seed", [1000, 1001])
+def test_fit_within_the_model_spread(tmp_path, short_form_fits, seed):
+    values, _ = measure(tmp_path, banks.drawn(seed))
+    fitted = short_form_fits["fit_sigma_mv"]
+    assert abs(values["fit_sigma_mv"] - np.mean(fitted)) < 3 * np.std(fitted, ddof=1)
+    error = short_form_fits["fit_sigma_error_pct"]
+    assert abs(values["fit_sigma_error_pct"] - np.mean(error)) < 3 * np.std(error, ddof=1)
+    assert values["fit_sigma_error_pct"] == pytest.approx(
+        (values["fit_sigma_mv"] - values["sigma_mv"]) / values["sigma_mv"] * 100)
+
+
+@pytest.mark.parametrize("sigma", [0.010, 0.025])
+def test_fit_of_quantile_banks(tmp_path, short_form_fits, sigma):
+    values, _ = measure(tmp_path, banks.quantiles(sigma))
+    spread = np.std(short_form_fits["fit_sigma_mv"], ddof=1) / (banks.SIGMA * 1e3)
+    assert values["fit_sigma_mv"] == pytest.approx(sigma * 1e3, rel=spread)
+    assert values["fit_centre_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.020, -0.020])
+def test_fit_centre_follows_one_moved_unit(tmp_path, shift):
+    base, _ = measure(tmp_path, banks.quantiles(), banks.long_ramp())
+    offsets = banks.quantiles()
+    offsets[banks.UNITS // 2] += shift + 0.0005
+    moved, _ = measure(tmp_path, offsets, banks.long_ramp())
+    change = moved["mean_offset_mv"] - base["mean_offset_mv"]
+    assert change == pytest.approx((shift + 0.0005) * 1e3 / banks.UNITS, abs=1 / banks.UNITS)
+    assert math.copysign(1, moved["fit_centre_mv"] - base["fit_centre_mv"]) == math.copysign(1, shift)
+    assert abs(moved["fit_centre_mv"] - base["fit_centre_mv"]) > 0.1
+
+
+# ------------------------------------------------------------------
+# Thresholds against Eq. 7
+# ------------------------------------------------------------------
+
+def threshold_error(offsets, steps, values):
+    ordered = np.sort(offsets)
+    sigma = values["fit_sigma_mv"] * 1e-3
+    centre = values["fit_centre_mv"] * 1e-3
+    worst = 0
+    for nth in range(6, 27):
+        trip = ordered[nth - 1]
+        crossing = (steps[steps <= trip].max() + steps[steps > trip].min()) / 2
+        expected = math.sqrt(2) * sigma * erfinv(2 * (nth / banks.UNITS - 0.5)) + centre
+        worst = max(worst, abs(crossing - expected) / sigma)
+    return worst
+
+
+def test_threshold_error_of_a_quantile_bank(tmp_path):
+    # n_H is a staircase that the fitted curve splits half a count from
+    # each step, so even this bank reads about 0.09 sigma at the tails
+    offsets = banks.quantiles()
+    values, _ = measure(tmp_path, offsets, banks.long_ramp())
+    assert values["threshold_error_sigma"] < 0.1
+    assert values["threshold_error_sigma"] == pytest.approx(
+        threshold_error(offsets, banks.long_ramp(), values), abs=1e-9)
+
+
+@pytest.mark.parametrize("shift, above", [(0.0060, False), (0.0065, True)])
+def test_threshold_error_near_the_limit(tmp_path, shift, above):
+    offsets = banks.quantiles()
+    offsets[banks.UNITS // 2 + 1:] += shift
+    values, _ = measure(tmp_path, offsets, banks.long_ramp())
+    assert (values["threshold_error_sigma"] > 0.2) == above
+    assert values["threshold_error_sigma"] == pytest.approx(0.2, abs=0.01)
+    assert values["threshold_error_sigma"] == pytest.approx(
+        threshold_error(offsets, banks.long_ramp(), values), abs=1e-9)
+
+
+# ------------------------------------------------------------------
+# Damaged tables
+# ------------------------------------------------------------------
+
+def good_table():
+    up, up_hits, down, down_hits = banks.decisions(banks.drawn(2), banks.short_ramp())
+    return banks.table(up, up_hits, down, down_hits)
+
+
+def edit(line_index, change):
+    def damaged():
+        lines = good_table().splitlines()
+        lines[line_index] = change(lines[line_index])
+        return "\n".join(line for line in lines if line is not None) + "\n"
+    return damaged
+
+
+def drop_direction(direction):
+    return lambda: "".join(line + "\n" for line in good_table().splitlines()
+                           if not line.startswith(direction))
+
+
+def keep_samples(count):
+    def damaged():
+        header, *lines = good_table().splitlines()
+        up = [line for line in lines if line.startswith("up")]
+        down = [line for line in lines if line.startswith("down")]
+        kept = np.linspace(0, len(up) - 1, count).round().astype(int)
+        rows = [up[index] for index in kept] + [down[len(up) - 1 - index] for index in kept[::-1]]
+        return "\n".join([header] + rows) + "\n"
+    return damaged
+
+
+def swap_lines(first, second):
+    def damaged():
+        lines = good_table().splitlines()
+        lines[first], lines[second] = lines[second], lines[first]
+        return "\n".join(lines) + "\n"
+    return damaged
+
+
+def replace_field(line_index, field, text):
+    return edit(line_index, lambda line: " ".join(
+        text if index == field else value for index, value in enumerate(line.split())))
+
+
+def split_blocks():
+    header, *lines = good_table().splitlines()
+    return "\n".join([header] + lines[:5] + lines[-1:] + lines[5:-1]) + "\n"
+
+
+DAMAGED = {
+    "empty":             (lambda: "", "missing header"),
+    "missing header":    (lambda: good_table().split("\n", 1)[1], "missing header"),
+    "hit out of order":  (replace_field(0, 4, "hit7"), "not hit0 to hit30"),
+    "missing sample":    (edit(10, lambda line: None), "do not retrace"),
+    "missing hit":       (edit(3, lambda line: line.rsplit(" ", 1)[0]), "32 columns"),
+    "extra column":      (edit(3, lambda line: line + " 1.764"), "34 columns"),
+    "garbled value":     (replace_field(7, 9, "1.76q"), "'1.76q' is not a number"),
+    "garbled vin":       (replace_field(7, 1, "0.8.6"), "vin '0.8.6'"),
+    "not a number":      (replace_field(7, 9, "nan"), "not a finite value"),
+    "bad direction":     (replace_field(7, 0, "dn"), "neither up nor down"),
+    "no falling ramp":   (drop_direction("down"), "0 down samples"),
+    "no rising ramp":    (drop_direction("up"), "0 up samples"),
+    "two samples":       (keep_samples(2), "2 up samples"),
+    "rising out of order": (swap_lines(4, 5), "does not rise"),
+    "falling out of order": (swap_lines(30, 31), "does not fall"),
+    "split blocks":      (split_blocks, "split in two blocks"),
+}
+
+
+@pytest.mark.parametrize("name", DAMAGED)
+def test_damaged_table_fails(name):
+    build, message = DAMAGED[name]
+    with pytest.raises(RampError, match=message):
+        ramp.parse(build(), banks.VDD)
+
+
+def test_three_samples_are_enough():
+    table = ramp.parse(keep_samples(3)(), banks.VDD)
+    assert len(table.up_vin) == len(table.down_vin) == 3
+
+
+def test_falling_ramp_may_leave_out_the_turn():
+    lines = good_table().splitlines()
+    del lines[27]
+    assert lines[26].startswith("up") and lines[27].startswith("down")
+    table = ramp.parse("\n".join(lines) + "\n", banks.VDD)
+    assert len(table.down_vin) == len(table.up_vin) - 1
+
+
+@pytest.mark.parametrize("fraction, accepted", [(0.09, True), (0.11, False)])
+def test_falling_input_tolerance(fraction, accepted):
+    # The smallest short-form step is 8 mV
+    lines = good_table().splitlines()
+    fields = lines[40].split()
+    fields[1] = f"{float(fields[1]) + fraction * 0.008:.9f}"
+    lines[40] = " ".join(fields)
+    text = "\n".join(lines) + "\n"
+    if accepted:
+        ramp.parse(text, banks.VDD)
+    else:
+        with pytest.raises(RampError, match="do not retrace"):
+            ramp.parse(text, banks.VDD)
+
+
+@pytest.mark.parametrize("level, hit", [(0.901, True), (0.900, False)])
+def test_hit_threshold_at_half_vdd(level, hit):
+    lines = good_table().splitlines()
+    fields = lines[1].split()
+    fields[2] = f"{level:.4f}"
+    lines[1] = " ".join(fields)
+    table = ramp.parse("\n".join(lines) + "\n", banks.VDD)
+    assert table.up_hits[0, 0] == hit
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan")])
+def test_supply_must_be_positive(vdd):
+    with pytest.raises(RampError, match="not a positive supply"):
+        ramp.parse(good_table(), vdd)
+
+
+@pytest.mark.parametrize("vref", [0.77, 1.03, float("nan")])
+def test_reference_outside_the_ramp(vref):
+    with pytest.raises(RampError, match="vref"):
+        ramp.figures(ramp.parse(good_table(), banks.VDD), vref)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(RampError, match="no ramp table"):
+        ramp.read(tmp_path / "absent.txt", banks.VDD)
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def test_command_prints_the_figures(tmp_path):
+    offsets = banks.drawn(21)
+    path = banks.write(tmp_path / "bank_ramp.txt", offsets)
+    run = command(path, "--vref", banks.VREF, "--vdd", banks.VDD)
+    assert run.returncode == 0, run.stderr
+    figures = printed(run.stdout)
+    values, _ = ramp.analyse(path, banks.VREF, banks.VDD)
+    assert list(figures) == [name for name, _ in values]
+    for name, value in values:
+        assert figures[name] == pytest.approx(value, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["missing sample", "garbled value", "missing hit", "missing header"])
+def test_command_fails_on_a_damaged_table(tmp_path, name):
+    build, message = DAMAGED[name]
+    path = tmp_path / "bank_ramp.txt"
+    path.write_text(build())
+    run = command(path, "--vref", banks.VREF, "--vdd", banks.VDD)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert message in run.stderr
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    run = command(tmp_path / "absent.txt", "--vref", banks.VREF, "--vdd", banks.VDD)
+    assert run.returncode != 0
+    assert "no ramp table" in run.stderr

@@ -10,6 +10,7 @@ On a fresh machine, two commands are used from the repository root.
 |-------------|---------------------------------------------------------|
 | `make`      | every layout and netlist is built from source           |
 | `make test` | the tests are run, followed by sign-off of every block  |
+| `make sizes`| the input pair is sized again from the kit's mismatch, with a 200-sample Monte Carlo of the unit (about 20 minutes on four cores) |
 
 The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
 
