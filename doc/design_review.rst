@@ -273,9 +273,9 @@ Extraction gave 1.00 fF from clk to outn against 0.61 fF to outp, and
 the extracted unit tripped between +12 mV and +18 mV at tt on a rising
 ramp of 2 mV steps, while the schematic tripped at +0.1 mV. The outp
 and outn tracks now run between two clk tracks of equal length, which
-gives 1.16 fF and 1.20 fF. The trip points of the present layout, from
-``signoff sim signoff/sflash.toml unit_trip`` at each corner, are given
-below.
+gives 1.16 fF and 1.20 fF. The trip points of the present layout, with
+the input pair of W = 0.75 um, from ``signoff run signoff/sflash.toml``
+in CI, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -286,16 +286,16 @@ below.
      - Previous hit 1 (mV)
      - Memory (mV)
    * - tt
-     - -0.76
-     - -0.76
+     - -0.81
+     - -0.81
      - 0
    * - ss_hot
-     - -0.81
-     - -0.81
+     - -0.85
+     - -0.85
      - 0
    * - ff_cold
-     - -0.66
-     - -0.66
+     - -0.71
+     - -0.71
      - 0
 
 3.4 Decision time of the extracted unit
@@ -303,9 +303,9 @@ below.
 
 benches/cm_range.sp takes the unit's trip point and its decision time in
 both directions at vref from 0.5 V to 1.4 V, with 20 fF on hit, and adds
-the late-decision bound tau ln(10^6) to the slower direction. The run
-of ``signoff sim signoff/sflash.toml cm_range`` on the extracted unit
-gave the times below at vref = 0.9 V.
+the late-decision bound tau ln(10^6) to the slower direction. The CI run
+of ``signoff run signoff/sflash.toml`` on the extracted unit, with the
+input pair of W = 0.75 um, gave the times below at vref = 0.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -316,24 +316,27 @@ gave the times below at vref = 0.9 V.
      - tau, falling (ps)
      - With the bound (ns)
    * - tt
-     - 1.98
-     - 141
-     - 3.93
+     - 2.27
+     - 157
+     - 4.44
    * - ss_hot
-     - 2.76
-     - 235
-     - 6.01
+     - 3.12
+     - 258
+     - 6.68
    * - ff_cold
-     - 1.53
-     - 98
-     - 2.88
+     - 1.77
+     - 112
+     - 3.31
 
-The same bench on the schematic unit gives 0.69 ns and 39 ps at tt, so
-the layout parasitics triple the decision time. Each of outp and outn
-carries about 5.6 fF of wiring in the extraction, about 1.2 fF of it to
-clk and 0.95 fF between the two. The unit's share of the timing budget, 1.0 ns with
-the bound, is out of reach even for the schematic at ss_hot, where tau
-is 64 ps and the bound alone is 0.88 ns. The common-mode range is
+The same bench on the schematic unit with the pair of W = 1 um gave
+0.69 ns and 39 ps at tt, so the layout parasitics triple the decision
+time. Each of outp and outn carries about 5.6 fF of wiring in the
+extraction, about 1.2 fF of it to clk and 0.95 fF between the two. The
+unit's share of the timing budget, 1.0 ns with the bound, is out of
+reach even for the schematic at ss_hot. There
+``signoff sim signoff/sflash.toml cm_range --schematic --corner ss_hot``
+gives 1.08 ns at 1 mV and a tau of 71 ps for the falling decision, so
+the bound alone is 0.98 ns and the total 2.06 ns. The common-mode range is
 therefore empty at every corner, and below vref = 0.8 V no trip point
 is found within the evaluation phase. The cm_low and cm_high rows are
 printed as stretch rows, and the decision time is judged by the timing

@@ -2,37 +2,18 @@
 # test_mismatch.py    threshold mismatch hand calculation
 # ------------------------------------------------------------------
 
-import os
-import re
-import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from sugra.analysis.mismatch import MismatchError, pair_sigma, threshold_sigma
+from cases.kits import edit, kit_copy  # noqa: F401 (fixture)
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CONFIG = ROOT / "signoff" / "primitives.toml"
 
 NFET = r"(\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?\+ delvto = )(\{[^}]*\})"
-
-
-@pytest.fixture
-def kit_copy(tmp_path):
-    source = PDK_ROOT / "sky130A"
-    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
-    shutil.copytree(source / "libs.tech" / "combined", combined)
-    (tmp_path / "sky130A" / "libs.ref").symlink_to(source / "libs.ref")
-    return tmp_path
-
-
-def edit(kit_root, name, pattern, replacement):
-    path = kit_root / "sky130A" / "libs.tech" / "combined" / "continuous" / name
-    text, count = re.subn(pattern, replacement, path.read_text(), count=1, flags=re.DOTALL)
-    assert count == 1
-    path.write_text(text)
 
 
 # ------------------------------------------------------------------

@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-import os
-import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -14,9 +12,9 @@ import pytest
 from sugra import sizing
 from sugra.analysis.mismatch import MismatchError
 from sugra.sizing import SizingError
+from cases.kits import edit, kit_copy  # noqa: F401 (fixture)
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 NFET = r"(\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?\+ delvto = )(\{[^}]*\})"
 
@@ -43,22 +41,6 @@ offset_mv = -21.4844
 xm1_delvto = -0.00463056
 """
 NAMES = ["presets", "offset_mv", "xm1_delvto"]
-
-
-@pytest.fixture
-def kit_copy(tmp_path):
-    source = PDK_ROOT / "sky130A"
-    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
-    shutil.copytree(source / "libs.tech" / "combined", combined)
-    (tmp_path / "sky130A" / "libs.ref").symlink_to(source / "libs.ref")
-    return tmp_path
-
-
-def edit(kit_root, name, pattern, replacement):
-    path = kit_root / "sky130A" / "libs.tech" / "combined" / "continuous" / name
-    text, count = re.subn(pattern, replacement, path.read_text(), count=1, flags=re.DOTALL)
-    assert count == 1
-    path.write_text(text)
 
 
 # ------------------------------------------------------------------
