@@ -14,7 +14,7 @@ SOURCES  := $(wildcard sugra/*.py sugra/*/*.py sugra/magic/*.tcl)
 PRIMITIVES := pair_interdigitated pair_common_centroid mirror \
               guard_ring_ptap guard_ring_ntap strongarm
 CELLS    := sflash_unit sflash_bank $(PRIMITIVES)
-SCHEMAS  := sflash_unit sflash_bank $(PRIMITIVES)
+SCHEMAS  := $(CELLS)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)

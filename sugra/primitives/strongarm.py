@@ -158,6 +158,14 @@ class Unit:
         """via2 from a met2 track to the met3 line of net."""
         self.canvas.via(LINE[net], y, tech.MET2, tech.MET3, along="y")
 
+    def supplies(self, rows):
+        """Strips on each row's supply to its rail: (row, net, rail y)."""
+        for row, supply, rail_y in rows:
+            for device in row:
+                for k, net in enumerate(device.nets):
+                    if net == supply:
+                        self.supply(device, k, rail_y)
+
     def supply(self, device, index, rail_y):
         x1, y1, x2, y2 = device.strips[index]
         self.canvas.box(tech.MET1, x1, min(y1, rail_y), x2, max(y2, rail_y))
@@ -207,14 +215,10 @@ class Unit:
               EDGE + tech.NWELL_TAP_ENC, well_high)
 
         # supplies to the rails
-        for row, supply, rail_y in ((row_input, "vss", vss_low + tech.TAP_WIDTH),
-                                    (row_reset, "vdd", vdd_y),
-                                    (row_latch_p, "vdd", vdd_y + tech.TAP_WIDTH),
-                                    (row_latch_n, "vss", vss_high)):
-            for device in row:
-                for k, net in enumerate(device.nets):
-                    if net == supply:
-                        self.supply(device, k, rail_y)
+        self.supplies(((row_input, "vss", vss_low + tech.TAP_WIDTH),
+                       (row_reset, "vdd", vdd_y),
+                       (row_latch_p, "vdd", vdd_y + tech.TAP_WIDTH),
+                       (row_latch_n, "vss", vss_high)))
 
         # input row tracks
         nets = self.strip_tracks(row_input, input_track)

@@ -7,7 +7,7 @@ import sys
 from sugra import BUILD, devices, tech
 from sugra.layout import Canvas
 from sugra.primitives import rings
-from sugra.primitives.strongarm import EDGE, LINE, LINK, PIN_VIA, TRACK, Unit, load_sizes
+from sugra.primitives.strongarm import EDGE, LINE, LINK, TRACK, Unit, load_sizes
 
 UNITS       = 31
 DUMMIES     = 1      # at each end
@@ -73,11 +73,7 @@ class Buffer(Unit):
         c.box(tech.NWELL, -BUFFER_HALF - tech.NWELL_TAP_ENC, vdd_y - tech.NWELL_TAP_ENC,
               BUFFER_HALF + tech.NWELL_TAP_ENC, p_top + 0.7)
 
-        for row, supply, rail_y in ((row_n, "vss", vss_y), (row_p, "vdd", vdd_y + tech.TAP_WIDTH)):
-            for device in row:
-                for k, net in enumerate(device.nets):
-                    if net == supply:
-                        self.supply(device, k, rail_y)
+        self.supplies(((row_n, "vss", vss_y), (row_p, "vdd", vdd_y + tech.TAP_WIDTH)))
 
         # gate columns
         for p, n in zip(row_p, row_n):
@@ -116,8 +112,7 @@ class Buffer(Unit):
 
 def build(sizes=None, out=None, name="sflash_bank"):
     sizes = sizes or load_sizes()
-    bank = Canvas(name)
-    c = bank
+    bank = c = Canvas(name)
     unit = Unit(sizes, name="sflash_unit", out=out, parent=bank, labels=False)
     unit.draw()
 
