@@ -19,10 +19,11 @@ SCHEMAS  := $(CELLS)
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 
+# cells held to the rings that designs/rings.toml gives them
 RINGED   := pair_interdigitated pair_common_centroid mirror \
-            guard_ring_ptap guard_ring_ntap
+            guard_ring_ptap guard_ring_ntap sflash_bank
 
-.PHONY: all test pytest check-layout signoff sizes clean
+.PHONY: all test pytest check-layout signoff release sizes clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -87,7 +88,7 @@ pytest: $(VENV)/ready
 	$(VENV)/bin/pytest -q
 
 check-layout: $(GDS)
-	$(PY) -m sugra.checks.rings $(RINGED:%=build/gds/%.gds) build/gds/sflash_bank.gds
+	$(PY) -m sugra.checks.rings --table designs/rings.toml $(RINGED:%=build/gds/%.gds)
 	$(PY) -m sugra.checks.dummies $(GDS)
 
 # each run fails on FAIL (exit 1) or ERROR (exit 2); OPEN exits 0
@@ -96,6 +97,15 @@ signoff: all
 	    start=$$(date +%s); \
 	    signoff run $$config || exit 1; \
 	    echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+
+# outside CI: the release bars and the faults marked release = true,
+# of which the two bank catches take about 180 bank runs
+release: all
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config --release || exit 1; \
+	    echo "stage release $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
 clean:

@@ -2,19 +2,20 @@ offset ramp through the comparator bank
 * ------------------------------------------------------------------
 * bank_ramp.sp    offset ramp and power of the comparator bank
 * ------------------------------------------------------------------
-* sugra.sflash.ramp_bench writes the run's deck from this one: the
-* kit and the extracted bank come in after the title line, and the
-* parameters samples, tstop, power_from and power_to with them.
+* sugra.sflash.ramp_bench writes the run's deck from this one. The
+* kit and the extracted bank come in after the title line, with the
+* parameters samples, tstep, tstop, power_from and power_to.
 
 .param vref  = 0.9
-.param cload = 10f
+.param cload = 15f
 
 * ------------------------------------------------------------------
 * Supplies, clock and input
 * ------------------------------------------------------------------
-* vin moves 1 ns into each cycle, while the units are in reset, and
-* hit is read 0.1 ns before the next rising edge. A routed hit wire
-* and the logic's input are taken as cload on every hit.
+* vin moves 1 ns into each cycle, while the units are in reset. The
+* evaluation that starts at a rising edge is read 0.1 ns before the
+* next rising edge, and it is paired with vin 0.1 ns before its own
+* edge, because vin has moved on by the time hit is read.
 
 vdd  vdd  0 {vdd}
 vss  vss  0 0
@@ -25,6 +26,7 @@ vin  vin  0 pwl(RAMP)
 xbank clk vin vref h30 h29 h28 h27 h26 h25 h24 h23 h22 h21 h20 h19 h18 h17 h16
 + h15 h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 vdd vss sflash_bank
 
+* routed hit wire and logic input
 ch0  h0  0 {cload}
 ch1  h1  0 {cload}
 ch2  h2  0 {cload}
@@ -66,19 +68,23 @@ set num_threads=1
 save v(vin) v(vdd) i(vdd) v(h0) v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(h7)
 + v(h8) v(h9) v(h10) v(h11) v(h12) v(h13) v(h14) v(h15) v(h16) v(h17) v(h18)
 + v(h19) v(h20) v(h21) v(h22) v(h23) v(h24) v(h25) v(h26) v(h27) v(h28) v(h29) v(h30)
-tran 100p $&tstop
+tran $&tstep $&tstop
 
-meas tran supply avg v(vdd) from=$&power_from to=$&power_to
-meas tran current avg i(vdd) from=$&power_from to=$&power_to
-let power_uw = -current*supply*1e6
-echo power_uw = $&power_uw
+* power cycles, where the run has them
+if power_to gt power_from
+  meas tran supply avg v(vdd) from=$&power_from to=$&power_to
+  meas tran current avg i(vdd) from=$&power_from to=$&power_to
+  let power_uw = -current*supply*1e6
+  echo power_uw = $&power_uw
+end
 
-* one line per cycle, read before the next rising edge
+* one line per evaluation
 echo cycle vin h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15 h16 h17 h18 h19 h20 h21 h22 h23 h24 h25 h26 h27 h28 h29 h30 > bank_ramp.txt
 let k = 0
 while k lt samples
-  let at = (k + 1)*10n + 4.9n
-  meas tran vin_k find v(vin) at=$&at
+  let edge = k*10n + 4.9n
+  let at = edge + 10n
+  meas tran vin_k find v(vin) at=$&edge
   set line = ( $&k $&vin_k )
   let unit = 0
   while unit lt 31

@@ -4,76 +4,77 @@ unit trip point from both previous decisions
 * ------------------------------------------------------------------
 
 .param vref   = 0.9
-.param preset = 50m
+.param preset = 150m
 
 * ------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------
-* One preset cycle (clk high 5 ns to 10 ns), then one decision cycle
-* (15 ns to 20 ns). vin moves to the trial level at 12.5 ns, while
-* the unit is in reset.
+* Four cycles with clk high from 1 ns, 11 ns, 21 ns and 31 ns: a
+* preset to 0, the first trial, a preset to 1 and the second trial.
+* vin moves at 8.5 ns, 18.5 ns and 28.5 ns, while the unit is in
+* reset.
 
-vdd  vdd  0 {vdd}
-vss  vss  0 0
-vref vref 0 {vref}
-vclk clk  0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-vsel sel  0 pulse(0 1 12.5n 100p 100p 1 2)
+vdd   vdd  0 {vdd}
+vss   vss  0 0
+vref  vref 0 {vref}
+vclk  clk  0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+vsel1 sel1 0 pulse(0 1 8.5n 100p 100p 1 2)
+vsel2 sel2 0 pulse(0 1 18.5n 100p 100p 1 2)
+vsel3 sel3 0 pulse(0 1 28.5n 100p 100p 1 2)
 
 vlow  low  0 {vref-preset}
 vhigh high 0 {vref+preset}
 vtry0 try0 0 {vref}
 vtry1 try1 0 {vref}
 
-* The preset levels come in as nodes, because a parameter inside a
-* B-source expression is substituted as plain text.
-bin0 in0 0 v = v(low)  + (v(try0) - v(low))*v(sel)
-bin1 in1 0 v = v(high) + (v(try1) - v(high))*v(sel)
+* The levels come in as nodes, because a parameter inside a B-source
+* expression is substituted as plain text.
+bin in 0 v = v(low) + (v(try0) - v(low))*v(sel1) + (v(high) - v(try0))*v(sel2) +
++ (v(try1) - v(high))*v(sel3)
 
-* unit 0 was last 0, unit 1 was last 1
-xunit0 clk in0 vref hit0 vdd vss sflash_unit
-xunit1 clk in1 vref hit1 vdd vss sflash_unit
-chit0 hit0 0 20f
-chit1 hit1 0 20f
+* One unit takes both trials, because under mismatch a second
+* instance would be a different unit.
+xunit clk in vref hit vdd vss sflash_unit
+chit  hit 0 15f
 
 * ------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------
+* The bracket of +-100 mV holds a 4 sigma sample, and 12 halvings
+* bring it to 0.05 mV. The presets lie 50 mV beyond it, so that any
+* unit within it takes both presets. A trip point outside the bracket
+* leaves one end where it started, which counts as a bracket error.
+* A largest step of 50 ps gave the trip points of a 10 ps step within
+* one halving at every corner, with and without mismatch, in a third
+* of the time.
 
 .control
 set num_threads=1
-save v(clk) v(hit0) v(hit1) v(vdd)
+save v(clk) v(hit) v(vdd)
 
 let vref       = 0.9
-let lo         = vector(2)*0 + vref - 25m
-let hi         = vector(2)*0 + vref + 25m
+let bracket    = 100m
+let lo         = vector(2)*0 + vref - bracket
+let hi         = vector(2)*0 + vref + bracket
+let lo_start   = lo
+let hi_start   = hi
 let resolution = 0.05m
 let hits       = vector(2)*0
 let presets    = vector(2)*0
 compose previous values 0 1
-let preset_errors  = 0
-let bracket_errors = 0
+let preset_errors = 0
 
-* passes 0 and 1 try the bracket ends
-let pass = 0
-while pass lt 2 or vecmax(hi - lo) gt resolution
-  if pass eq 0
-    let trial = lo
-  else
-    if pass eq 1
-      let trial = hi
-    else
-      let trial = (lo + hi)/2
-    end
-  end
+while vecmax(hi - lo) gt resolution
+  let trial = (lo + hi)/2
   alter vtry0 dc = trial[0]
   alter vtry1 dc = trial[1]
-  tran 2p 25n 0 10p
+  tran 2p 41n 0 50p
 
-  meas tran supply find v(vdd) at=24.9n
-  meas tran end0 find v(hit0) at=24.9n
-  meas tran end1 find v(hit1) at=24.9n
-  meas tran pre0 find v(hit0) at=14.9n
-  meas tran pre1 find v(hit1) at=14.9n
+  meas tran supply find v(vdd) at=40.9n
+  meas tran pre0 find v(hit) at=10.9n
+  meas tran end0 find v(hit) at=20.9n
+  meas tran pre1 find v(hit) at=30.9n
+  meas tran end1 find v(hit) at=40.9n
   let hits[0] = end0 gt 0.5*supply
   let hits[1] = end1 gt 0.5*supply
   let presets[0] = pre0 gt 0.5*supply
@@ -81,18 +82,12 @@ while pass lt 2 or vecmax(hi - lo) gt resolution
   destroy all
 
   let preset_errors = preset_errors + vecmax(abs(presets - previous))
-  if pass eq 0
-    let bracket_errors = bracket_errors + vecmax(hits)
-  end
-  if pass eq 1
-    let bracket_errors = bracket_errors + 1 - vecmin(hits)
-  end
-  if pass gt 1
-    let hi = hits*trial + (1 - hits)*hi
-    let lo = (1 - hits)*trial + hits*lo
-  end
-  let pass = pass + 1
+  let hi = hits*trial + (1 - hits)*hi
+  let lo = (1 - hits)*trial + hits*lo
 end
+
+let stuck = (lo eq lo_start) + (hi eq hi_start)
+let bracket_errors = stuck[0] + stuck[1]
 
 * ------------------------------------------------------------------
 * Figures

@@ -41,7 +41,7 @@ run that covers it.
      - Each trip point and each n_th crossing is taken midway between the
        last 0 and the first sample of the final run of 1s (the architecture, section 10.1).
      - pytest of sugra.analysis.ramp on banks of known offset of either
-       sign, bias under 0.1 mV (not built yet)
+       sign, bias under 0.1 mV (tests/test_ramp.py)
    * - 2
      - With a window of ±75 mV, units at a sigma of 20 to 25 mV, which
        the row allows, and units shifted by latch_stub did not trip. The
@@ -52,8 +52,9 @@ run that covers it.
        vref and 16 mV beyond. A unit outside the window is censored and
        counted in censored_units, and the run is never void
        (the architecture, section 10.1).
-     - pytest with units beyond both ends, and the latch_stub fault in
-       signoff (not built yet)
+     - tests/test_ramp.py with units beyond both ends; the latch_stub
+       fault, caught on unit_offset in CI and on mean_offset by
+       ``make release``
    * - 3
      - The power row runs without mismatch, where all units trip at one
        sample. The fit had no gradient, the post script stopped and
@@ -62,8 +63,8 @@ run that covers it.
      - In that case the post script prints power_uw, sigma_mv and
        mean_offset_mv and leaves out the fitted figures with a note
        (the architecture, section 10.1).
-     - pytest of the case without mismatch, and the nominal runs of the
-       power row in signoff (not built yet)
+     - tests/test_ramp.py on the case without mismatch, and the nominal
+       runs of bank_ramp in signoff
    * - 4
      - total_ns held the decision and the logic only. Setup, clock
        uncertainty, the bank's clock buffer (0.4 to 0.8 ns at
@@ -89,8 +90,8 @@ run that covers it.
        The trnoise source is sized by density, so the probit fit measures
        the real sampling bandwidth, and the two figures must agree within
        30% (the architecture, section 10.2).
-     - unit_noise at three corners and pytest of sugra.analysis.noise
-       with a known density (not built yet)
+     - unit_noise at three corners and tests/test_noise.py with a known
+       density
    * - 6
      - The 270 bank_ramp runs, 90 for the rows and 180 for two spec
        faults, take about 45 s each. They fill the 8-core budget and take
@@ -102,8 +103,7 @@ run that covers it.
        figures hold their tolerance. ngbehavior hsa was dropped, and the
        2-core case is settled at a review without easing any limit
        (the architecture, section 14).
-     - stage times printed by .ci/run and the timed first extracted run
-       (not built yet)
+     - stage times printed by .ci/run, and the timed runs of section 5
    * - 7
      - Release 0.2 relies on a common-mode range that 0.1 never measures.
        The 217 input gates load the floating column with about 0.65 pF
@@ -115,8 +115,7 @@ run that covers it.
        buffer or switch, a kickback bench on a floating column is added,
        and the 0.2 simulation budget is settled at the 0.2 review before
        design (the architecture, sections 10.4 and 15).
-     - cm_range at three corners (not built yet), and the release 0.2
-       review
+     - cm_range at three corners, and the release 0.2 review
 
 3. Second review
 ================
@@ -148,12 +147,13 @@ their benches.
        stack, and the redesigned unit none beyond one bisection step
        (section 3.1).
      - Matched inverters between the StrongARM outputs and a NOR SR
-       latch. bank_ramp takes trip points from both previous states, and
-       mean_offset is judged on the worse.
+       latch. The plan first had bank_ramp take trip points from both
+       previous states. After the third review (section 4, finding 9)
+       the samples ramp upwards only and the memory is judged by
+       unit_memory.
      - the rows unit_memory and unit_offset of signoff/sflash.toml, on
-       the extracted unit at three corners (section 3.3), and bank_ramp
-       with both previous states (not built yet)
-     - fixed in the unit, bank_ramp rule not built yet
+       the extracted unit at three corners (section 3.3)
+     - fixed in the unit
    * - 2
      - The timing bench times only 0-to-1 decisions. A rising hit may
        switch before the latch resolves, so the 1 mV and 0.1 mV times
@@ -174,8 +174,8 @@ their benches.
      - power_uw is taken over cycles in which vin alternates between
        50 mV above and 50 mV below vref, with the routed load on every
        hit.
-     - power run of bank_ramp (not built yet)
-     - not built yet, rule written down
+     - the nominal runs of bank_ramp (section 5, case 6)
+     - built, the power row misses (section 5.3)
    * - 4
      - cm_range accepts a unit decision time of up to 1.5 ns, while the
        timing budget gives the unit 1.0 ns with the late-decision bound
@@ -189,8 +189,9 @@ their benches.
        included, to 1.0 ns, or times it from the bank's clk pin against
        1.5 ns.
      - cm_range at three corners (benches/cm_range.sp, section 3.4)
-     - still open: the rule is built into cm_range, and the unit misses
-       its 1.0 ns at every corner
+     - still open: the rule is built into cm_range. The third review
+       raised the unit's share to 3.5 ns (section 4, finding 8), and
+       the unit misses it at ss_hot (section 3.4)
 
 3.1 Trip point memory
 ---------------------
@@ -273,9 +274,15 @@ Extraction gave 1.00 fF from clk to outn against 0.61 fF to outp, and
 the extracted unit tripped between +12 mV and +18 mV at tt on a rising
 ramp of 2 mV steps, while the schematic tripped at +0.1 mV. The outp
 and outn tracks now run between two clk tracks of equal length, which
-gives 1.16 fF and 1.20 fF. The trip points of the present layout, with
-the input pair of W = 0.75 um, from ``signoff run signoff/sflash.toml``
-in CI, are given below.
+gives 1.16 fF and 1.20 fF.
+
+The bench now takes both trip points on one unit, a preset to 0, a
+trial, a preset to 1 and a second trial in each transient, because under
+mismatch a second instance would be a different unit. The bracket is
+±100 mV, so that the same bench gives the offset of a Monte Carlo sample
+to the row unit_sigma, and hit carries 15 fF. The trip points of the
+present layout, with the input pair of W = 0.75 um, from
+``signoff run signoff/sflash.toml`` on this checkout, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +309,10 @@ in CI, are given below.
 ---------------------------------------
 
 benches/cm_range.sp takes the unit's trip point and its decision time in
-both directions at vref from 0.5 V to 1.4 V, with 20 fF on hit, and adds
-the late-decision bound tau ln(10^6) to the slower direction. The CI run
-of ``signoff run signoff/sflash.toml`` on the extracted unit, with the
-input pair of W = 0.75 um, gave the times below at vref = 0.9 V.
+both directions at vref from 0.5 V to 1.4 V, with 15 fF on hit, and adds
+the late-decision bound tau ln(10^6) to the slower direction. The run of
+``signoff run signoff/sflash.toml`` on this checkout, with the input
+pair of W = 0.75 um, gave the times below at vref = 0.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -316,37 +323,327 @@ input pair of W = 0.75 um, gave the times below at vref = 0.9 V.
      - tau, falling (ps)
      - With the bound (ns)
    * - tt
-     - 2.27
+     - 2.24
      - 157
-     - 4.44
+     - 4.41
    * - ss_hot
-     - 3.12
+     - 3.08
      - 258
-     - 6.68
+     - 6.64
    * - ff_cold
-     - 1.77
+     - 1.75
      - 112
-     - 3.31
+     - 3.29
 
-The same bench on the schematic unit with the pair of W = 1 um gave
-0.69 ns and 39 ps at tt, so the layout parasitics triple the decision
-time. Each of outp and outn carries about 5.6 fF of wiring in the
-extraction, about 1.2 fF of it to clk and 0.95 fF between the two. The
-unit's share of the timing budget, 1.0 ns with the bound, is out of
-reach even for the schematic at ss_hot. There
+With 20 fF on hit the first CI run gave 4.44, 6.68 and 3.31 ns. The same
+bench on the schematic unit with the pair of W = 1 um gave 0.69 ns and
+39 ps at tt, so the layout parasitics triple the decision time. Each of
+outp and outn carries about 5.6 fF of wiring in the extraction, about
+1.2 fF of it to clk and 0.95 fF between the two. There
 ``signoff sim signoff/sflash.toml cm_range --schematic --corner ss_hot``
-gives 1.08 ns at 1 mV and a tau of 71 ps for the falling decision, so
-the bound alone is 0.98 ns and the total 2.06 ns. The common-mode range is
-therefore empty at every corner, and below vref = 0.8 V no trip point
-is found within the evaluation phase. The cm_low and cm_high rows are
-printed as stretch rows, and the decision time is judged by the timing
-row when the logic is built.
+gave 1.08 ns at 1 mV and a tau of 71 ps for the falling decision, 2.06 ns
+with the bound. The unit's share is now 3.5 ns (section 4, finding 8).
+The extracted unit meets it at ff_cold only, where the common-mode range
+is 0.9 V to 1.4 V. At tt and ss_hot the range is empty, and below
+vref = 0.8 V no trip point is found within the evaluation phase at any
+corner. unit_decision, cm_low and cm_high are binding rows, pending
+until the unit is redrawn.
 
-4. Runs
+4. Third review
+===============
+
+The plan was changed after the first drawn unit, the first pricing of
+the ramp on the extracted bank and the first routed logic, and one
+reviewer hunted for faults in the change. The findings are listed
+below with the fix taken into the plan and the test or run that now
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 24 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 8
+     - The unit's decision and charge rows could not both be met. The
+       study's fast point drew 647 µW for 31 units at ff_cold on its
+       own, the slow point missed the 3.0 ns share, and the benches
+       used 10 fF and 20 fF of hit load.
+     - One hit load of 15 fF in every unit and bank bench, unit_charge
+       counting vdd and clk with that load against 90 fC, and the
+       unit's share raised to 3.5 ns out of the margin.
+     - unit_decision and unit_charge at every corner, and the trade
+       study of the redrawn unit
+     - 15 fF in unit_trip, cm_range, unit_noise and bank_ramp;
+       unit_decision binding and pending; unit_charge bench not
+       written yet
+   * - 9
+     - A falling ramp on a grid shifted by half a step gave every unit a
+       memory of exactly half a step, 4 mV against a 1 mV row.
+     - Samples ramp upwards only, memory is judged by unit_memory by
+       bisection, the nominal run ramps back down on the same grid, and
+       each hit is paired with the vin applied before its edge.
+     - unit_memory at every corner; tests/test_ramp_bench.py on two real
+       runs of the extracted bank and on a record read one cycle late
+     - built
+   * - 10
+     - half_tail would not fail the timing row, whose slack at ss_hot
+       is larger than the delay a halved tail adds.
+     - The tail at its knee, the one-finger tail a point of the trade
+       study, and a miss kept in the pending list with both figures.
+     - half_tail fault on decision_time
+     - not built yet
+   * - 11
+     - The CI budget left out timing, kickback and half_tail, rounded
+       no waves, and a time step of 50 ps would double the bank's cost.
+     - Budget in core-seconds and waves, and the time step settled by a
+       convergence run before the budget is trusted.
+     - CI stage times printed by .ci/run; the convergence run of
+       section 5.2
+     - built
+   * - 12
+     - The bank faults ran on no landing, the CI catch of latch_stub
+       does not pass through the ramp's censoring, and unit_offset and
+       unit_memory could not stand in the pending list.
+     - The bank catches run under ``make release``, censoring keeps its
+       own tests, and the two met rows stay off the pending list.
+     - ``make release``; tests/test_ramp.py on censored units
+     - built; the bank catches have not been run yet
+
+5. Repairs to the ramp bench
+============================
+
+A run of the ramp deck on the extracted bank and records fed to
+sugra.analysis.ramp from outside the project found the cases below.
+Each was first written as a test that failed, and each test now passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The deck read vin at the same instant as hit, after vin had moved
+       to the next step, so a real run failed with "vin does not rise
+       at every up sample".
+     - vin is read 0.1 ns before the edge that starts the evaluation,
+       and the driver refuses a line whose vin is not the planned vin
+       of its own cycle.
+     - test_vin_read_one_cycle_late_fails, and the two real runs in
+       tests/cases (bank_ramp_runs.txt names them)
+   * - 2
+     - A unit that never trips read memory_mv_worst = 14.0, because it
+       was placed at +130 mV rising and +116 mV falling.
+     - A censored unit sits at the rising ramp's end in both directions
+       and stays out of the memory. A unit tripping in the top step is
+       no longer taken as censored on the falling ramp.
+     - test_unit_that_never_trips_has_no_memory,
+       test_unit_tripping_in_the_top_step
+   * - 3
+     - An inverted record failed only by accident, on a deviation of
+       2.8e-17 V and a fit started outside its bounds.
+     - A record in which hit falls on more than half of the units is
+       refused as inverted, and a spread below 1 µV reads as 0. Trip
+       points that differ are at least half a step (0.5 mV) apart.
+     - test_inverted_record_is_refused, test_inverted_units_against_half_the_bank,
+       test_spread_floor (0.98 and 1.02 times the floor)
+   * - 4
+     - The least-squares fit of Eq. 5 read low on the short form.
+     - A likelihood fit of the increments of n_H over the bins between
+       samples, scaled from N to N - 1 and read on the same grid by the
+       midpoint rule (section 5.1).
+     - test_fit_is_unbiased_on_its_grid, five cases on either grid
+   * - 5
+     - ngspice used its sparse solver.
+     - ``options = "klu"`` in the [spice] table of both configurations.
+     - section 5.2
+   * - 6
+     - Every sample ran the falling ramp and the power cycles, about 62
+       cycles, and the hit loads were 10 fF and 20 fF.
+     - A sample ramps up only (26 cycles). The nominal run ramps up and
+       down and adds ten cycles in which every hit toggles. Every unit
+       and bank bench loads hit with 15 fF.
+     - test_sample_runs_ramp_up_only,
+       test_nominal_run_retraces_and_then_toggles_every_hit
+   * - 7
+     - The time step of the ramp was not settled.
+     - The convergence run of section 5.2.
+     - benches/bank_step.py
+   * - 8
+     - unit_decision, cm_low and cm_high were stretch rows.
+     - Binding rows with the unit's 3.5 ns share.
+     - signoff/sflash.toml, pending with their figures
+   * - 9
+     - There was no unit_sigma row, and the two bank faults were not
+       planted.
+     - The row unit_sigma (30 samples, 10 to 25 mV) and the faults
+       wide_input_pair and latch_stub, each caught in CI on the unit and
+       at release on the bank.
+     - signoff/sflash.toml, tests/test_faults.py
+
+5.1 Fit of Eq. 5
+----------------
+
+n_H rises by the number of units that trip within each step, so its
+increments are multinomial over the bins between samples, for a normal
+of unknown centre and sigma. The likelihood's sigma divides by N, so it
+is scaled by sqrt(N / (N - 1)) to compare with the sample deviation of
+the trip points. The trip points carry the quantisation of the midpoint
+rule, about step^2 / 12 in variance, so fit_sigma_mv is the fitted
+normal read on the same grid by the same rule. fit_normal_sigma_mv is
+the normal's own sigma, which threshold_error_sigma uses. The mean
+fit_sigma_error_pct over 30 synthetic banks of 31 ideal units is given
+below for the least-squares fit and the likelihood fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Case
+     - Short, least squares (%)
+     - Short, likelihood (%)
+     - 1 mV, least squares (%)
+     - 1 mV, likelihood (%)
+     - Seeds
+   * - sigma 15 mV
+     - -2.82
+     - -0.03
+     - -2.43
+     - 0.00
+     - 0 to 29
+   * - sigma 10 mV
+     - -2.36
+     - -0.11
+     - +1.09
+     - 0.00
+     - 100 to 129
+   * - sigma 25 mV
+     - +0.40
+     - +0.09
+     - +0.46
+     - 0.00
+     - 200 to 229
+   * - sigma 15 mV, centre +4 mV
+     - -1.68
+     - -0.02
+     - -0.29
+     - 0.00
+     - 300 to 329
+   * - sigma 15 mV, centre -3 mV
+     - -3.09
+     - -0.03
+     - -1.90
+     - 0.00
+     - 400 to 429
+
+The least-squares fit scattered by 5 to 8% from bank to bank, with
+single banks down to -20%. The likelihood fit scatters by 0.2% at most
+on ideal units. Note that on a bank whose units each change once, the
+increments of n_H are the histogram of the binned trip points, so the
+fit then differs from the units' own sigma only through the normal
+shape. The row fit_recovery therefore tests Eq. 5 and the units'
+Gaussian spread, and toggling units, which move fit_sigma_mv by about
+5% each.
+
+5.2 Solver and time step
+------------------------
+
+The nominal ramp at tt on the extracted bank ran with KLU and with
+ngspice's sparse solver, three runs at once on the 8-core machine. The
+two gave the same decision at every one of the 51 samples, hit levels
+within 0.2 nV, and 603.836 µW both. KLU took 237.8 s and the sparse
+solver 274.3 s for the whole run.
+
+The time step was settled by benches/bank_step.py on the extracted
+bank. The trip points of eight units (0, 1, 7, 14, 15, 16, 23 and 30)
+at tt, mismatch seed 1, were found by bisection to 0.03 mV, each trial
+after a preset decision of 0, and the nominal run gave the power. The
+figures are given below against the 50 ps run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Step
+     - Worst trip point change (mV)
+     - power_uw at tt
+     - Power change
+   * - 50 ps
+     - 0
+     - 597.436
+     - 0
+   * - 100 ps
+     - 0.06
+     - 603.836
+     - +1.07%
+   * - 200 ps
+     - 0.25
+     - 617.335
+     - +3.33%
+
+At 100 ps the trip points hold 0.2 mV but the power misses 1% by a
+small amount, and 200 ps misses both. The sample runs, which give the
+trip points and the fit, therefore step 100 ps, and the nominal runs,
+which alone give power_uw, step 50 ps. The same bisection at ff_cold, where the edges are fastest,
+held 0.09 mV between 100 ps and 50 ps.
+
+5.3 Bank figures
+----------------
+
+The run of ``signoff run signoff/sflash.toml`` on this checkout gave the
+figures below for the extracted bank. The rows with samples hold the
+mean over 30 banks at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sigma_mv, mean of 30 (10 to 25)
+     - 15.41
+     - 17.71
+     - 14.08
+   * - mean_offset_mv, mean of 30 (-3 to 3)
+     - -0.59
+     - -0.47
+     - -0.64
+   * - fit_sigma_error_pct, mean of 30 (-6 to 6)
+     - -0.03
+     - 0.00
+     - -0.05
+   * - threshold_error_sigma, mean of 30 (0.2, stretch)
+     - 0.43
+     - 0.40
+     - 0.45
+   * - power_uw (600)
+     - 597.4
+     - 476.2
+     - 702.5
+
+The bank meets its offset, mean and fit rows and misses the power row at
+ff_cold, where every hit toggling into 15 fF and the clock draw 702.5 µW
+against 600 µW. At tt the figure is 0.4% under the limit, and the same
+run at 100 ps read 603.8 µW. The estimate of sugra.analysis.power from
+the extracted node capacitances (C V^2 f with the kit's zero-bias device
+constants) is 568.5 µW at tt, 0.95 of the simulated figure, of which the
+clock trunk and buffer take 138.7 µW, the hit loads 75.3 µW and the
+units the rest.
+
+6. Runs
 =======
 
-The bench runs on any netlist that holds the sflash_unit subcircuit with
-the ports clk, vin, vref, hit, vdd and vss in that order.
+The memory study of section 3.1 runs on any netlist that holds the
+sflash_unit subcircuit with the ports clk, vin, vref, hit, vdd and vss
+in that order.
 
 .. code-block:: sh
 
@@ -357,3 +654,18 @@ into FOLDER and prints the figures. One run takes about 80 s on one core.
 The plan's unit is part of the deck and is always simulated on its
 schematic devices. The rows of section 3.3 are run by signoff, which
 supplies the models and the extracted unit to benches/unit_trip.sp.
+
+The convergence run of section 5.2 takes the extracted bank, which
+``signoff extract signoff/sflash.toml sflash_bank`` writes to
+build/extracted/sflash_bank.spice, and one corner and step at a time.
+
+.. code-block:: sh
+
+   python3 benches/bank_step.py NETLIST --corner tt --tstep 50e-12 --run FOLDER
+   python3 benches/bank_step.py NETLIST --corner tt --tstep 50e-12 --run FOLDER --power
+
+The first prints the bisected trip points of the eight units and the
+second the figures of the nominal run. At tt one bisection took 16 to
+22 minutes and one nominal run 4 to 7 minutes on one core of a loaded
+machine. Both need PYTHONPATH set to the checkout.
+

@@ -157,9 +157,30 @@ their draws.
 ================
 
 Two checks read the GDS alone and are run on every built cell by
-``make check-layout``. sugra.checks.rings requires each ringed cell to
-carry a closed tap loop under one implant, with every gate inside it.
-sugra.checks.dummies extracts the transistors from the geometry with
+``make check-layout``. sugra.checks.rings holds each ringed cell to the
+rings that designs/rings.toml lists for it, each given by its kind (p+
+tap on the substrate or n+ tap in n-well) and its net. Every listed ring
+must be a closed tap loop under one implant, its net is traced from the
+tap through li1 and the metals to a port label, every gate must lie
+inside a ring, and a closed ring that the table does not list fails.
+A cell without an entry fails. The cells and their rings are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Cell
+     - Rings
+   * - pair_interdigitated, pair_common_centroid, mirror, guard_ring_ptap
+     - p+ on vss
+   * - guard_ring_ntap
+     - n+ on vdd
+   * - sflash_bank
+     - p+ on vss and n+ on vdd
+
+sflash_unit is not read by the ring check, because it has tap rails and
+no ring. sugra.checks.dummies extracts the transistors from the geometry with
 KLayout and requires every matched row, a diffusion that carries two or
 more distinct devices, to end in a dummy finger on both sides. The
 planted faults below are run by signoff, and each is caught.
@@ -174,6 +195,12 @@ planted faults below are run by signoff, and each is caught.
    * - ring_gap
      - the right side of every p+ ring left out
      - tap is not closed into a ring
+   * - bank_ring_ptap_cut
+     - the right side of the bank's p+ ring left out
+     - no closed p+ ring on vss
+   * - bank_ring_ntap_cut
+     - the right side of the bank's n+ ring left out
+     - no closed n+ ring on vdd
    * - no_edge_dummies
      - pair_common_centroid drawn without its end dummies
      - end dummy missing on the left and right

@@ -2,15 +2,22 @@
 # test_checks.py    ring and dummy checks on planted and real GDS
 # ------------------------------------------------------------------
 
+import os
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from cases import planted
 from sugra import ROOT
 from sugra.checks import dummies, rings
+from sugra.sflash import bank as bank_layout
 from sugra.sflash import unit as unit_layout
+
+PLANTED = Path(__file__).parent / "cases" / "rings.toml"
+FAULTS = Path(__file__).parent / "faults"
 
 
 def gds(tmp_path, drawing):
@@ -31,10 +38,49 @@ def passed(result, *words):
     return result
 
 
+def ring_check(path, table=PLANTED):
+    return rings.check(path, table)
+
+
+def table(tmp_path, text):
+    path = tmp_path / "rings.toml"
+    path.write_text(text)
+    return path
+
+
 @pytest.fixture(scope="module")
-def unit_gds(tmp_path_factory):
+def device_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices")
+
+
+@pytest.fixture(scope="module")
+def unit_gds(tmp_path_factory, device_folder):
     folder = tmp_path_factory.mktemp("unit")
-    path, _ = unit_layout.build(path=folder / "sflash_unit.gds", out=folder / "devices")
+    path, _ = unit_layout.build(path=folder / "sflash_unit.gds", out=device_folder)
+    return path
+
+
+@pytest.fixture(scope="module")
+def bank_gds(tmp_path_factory, device_folder):
+    canvas, _, _ = bank_layout.build(out=device_folder)
+    return canvas.write(tmp_path_factory.mktemp("bank") / "sflash_bank.gds")
+
+
+def patched_bank(folder, fault, devices):
+    """Bank built from a copy of the sources with one fault patch applied."""
+    copy = folder / "copy"
+    for tree in ("sugra", "designs"):
+        shutil.copytree(ROOT / tree, copy / tree,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / fault)],
+                   cwd=copy, check=True)
+    path = folder / "sflash_bank.gds"
+    script = ("import sys\n"
+              "from sugra.sflash import bank\n"
+              "canvas, _, _ = bank.build(out=sys.argv[1])\n"
+              "canvas.write(sys.argv[2])\n")
+    subprocess.run([sys.executable, "-c", script, str(devices), str(path)], cwd=copy,
+                   env={**os.environ, "PYTHONPATH": str(copy)}, check=True)
     return path
 
 
@@ -84,73 +130,194 @@ def test_empty_top_cell_fails(tmp_path, check):
 # ------------------------------------------------------------------
 
 def test_closed_pplus_ring_passes(tmp_path):
-    result = passed(rings.check(gds(tmp_path, planted.ring_closed())),
+    result = passed(ring_check(gds(tmp_path, planted.ring_closed())),
                     "1 ring(s)", "2 gate(s)", "1 p+")
     assert result.line.startswith("PASS rings ring_closed: ")
 
 
 def test_nplus_ring_in_nwell_passes(tmp_path):
-    passed(rings.check(gds(tmp_path, planted.ring_nwell())), "1 ring(s)", "1 gate(s)", "1 n+")
+    passed(ring_check(gds(tmp_path, planted.ring_nwell())), "1 ring(s)", "1 gate(s)", "1 n+")
 
 
 def test_each_kind_of_ring_is_counted(tmp_path):
-    passed(rings.check(gds(tmp_path, planted.two_rings())),
+    passed(ring_check(gds(tmp_path, planted.two_rings())),
            "2 ring(s)", "3 gate(s)", "1 p+, 1 n+")
 
 
 def test_ring_with_a_segment_missing_fails(tmp_path):
-    result = failed(rings.check(gds(tmp_path, planted.ring_open())), "not closed")
+    result = failed(ring_check(gds(tmp_path, planted.ring_open())), "not closed")
     assert result.line.startswith("FAIL rings ring_open: ")
 
 
 def test_device_outside_the_ring_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_device_outside())),
+    failed(ring_check(gds(tmp_path, planted.ring_device_outside())),
            "1 of 2 gate(s)", "outside every ring", "(6.100, 1.300)")
 
 
 def test_gate_on_the_hole_edge_passes(tmp_path):
-    passed(rings.check(gds(tmp_path, planted.ring_gate_at_edge(0.0))))
+    passed(ring_check(gds(tmp_path, planted.ring_gate_at_edge(0.0))))
 
 
 def test_gate_one_grid_step_into_the_tap_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_gate_at_edge(0.005))), "outside every ring")
+    failed(ring_check(gds(tmp_path, planted.ring_gate_at_edge(0.005))), "outside every ring")
 
 
 def test_implant_flush_with_the_tap_passes(tmp_path):
-    passed(rings.check(gds(tmp_path, planted.ring_implant(0.0))), "p+")
+    passed(ring_check(gds(tmp_path, planted.ring_implant(0.0))), "p+")
 
 
 def test_implant_one_grid_step_short_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_implant(-0.005))),
+    failed(ring_check(gds(tmp_path, planted.ring_implant(-0.005))),
            "not wholly under one implant")
 
 
 def test_ring_without_implant_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_no_implant())),
+    failed(ring_check(gds(tmp_path, planted.ring_no_implant())),
            "not wholly under one implant", "not covered")
 
 
 def test_ring_under_both_implants_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_both_implants())),
+    failed(ring_check(gds(tmp_path, planted.ring_both_implants())),
            "not wholly under one implant", "both nsdm and psdm")
 
 
 def test_pplus_ring_in_nwell_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_pplus_in_nwell())), "p+ ring", "nwell")
+    failed(ring_check(gds(tmp_path, planted.ring_pplus_in_nwell())), "p+ ring", "nwell")
 
 
 def test_nplus_ring_outside_nwell_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.ring_nplus_outside_nwell())),
+    failed(ring_check(gds(tmp_path, planted.ring_nplus_outside_nwell())),
            "n+ ring", "not wholly inside nwell")
 
 
 def test_cell_without_tap_fails(tmp_path):
-    failed(rings.check(gds(tmp_path, planted.matched())), "no tap")
+    failed(ring_check(gds(tmp_path, planted.matched())), "no tap")
 
 
 def test_unit_has_rails_but_no_ring(unit_gds):
     result = failed(rings.check(unit_gds), "not closed", "3 open tap shape(s)")
     assert result.cell == "sflash_unit"
+
+
+
+# ------------------------------------------------------------------
+# Required rings and their nets
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("first", ["p+", "n+"])
+def test_nested_rings_pass_in_either_drawing_order(tmp_path, first):
+    passed(ring_check(gds(tmp_path, planted.nested(first))),
+           "2 ring(s)", "1 p+, 1 n+", "n+ on vdd, p+ on vss")
+
+
+@pytest.mark.parametrize("first", ["p+", "n+"])
+@pytest.mark.parametrize("cut,found", [("p+", "n+ on vdd"), ("n+", "p+ on vss")])
+def test_nested_ring_cut_fails_inside_the_other(tmp_path, first, cut, found):
+    net = {"p+": "vss", "n+": "vdd"}[cut]
+    failed(ring_check(gds(tmp_path, planted.nested(first, cut))),
+           f"no closed {cut} ring on {net}", f"found are {found}")
+
+
+def test_ring_on_the_wrong_net_fails(tmp_path):
+    failed(ring_check(gds(tmp_path, planted.ring_labelled("vdd"))),
+           "no closed p+ ring on vss", "found are p+ on vdd")
+
+
+def test_ring_of_the_wrong_kind_fails(tmp_path):
+    path = table(tmp_path, 'ring_nwell = [{ kind = "p+", net = "vdd" }]\n')
+    failed(ring_check(gds(tmp_path, planted.ring_nwell()), path),
+           "no closed p+ ring on vdd", "found are n+ on vdd")
+
+
+@pytest.mark.parametrize("nets", [("vss", "vdd"), ("vdd", "vss")])
+def test_ring_on_two_ports_fails(tmp_path, nets):
+    failed(ring_check(gds(tmp_path, planted.ring_labelled(*nets))),
+           "no closed p+ ring on vss", "found are p+ on vdd and vss")
+
+
+def test_label_at_the_pad_edge_passes(tmp_path):
+    passed(ring_check(gds(tmp_path, planted.ring_labelled("vss", shift=planted.PAD / 2))),
+           "p+ on vss")
+
+
+def test_label_one_grid_step_off_the_pad_fails(tmp_path):
+    shift = planted.PAD / 2 + 0.005
+    failed(ring_check(gds(tmp_path, planted.ring_labelled("vss", shift=shift))),
+           "found are p+ on no labelled net")
+
+
+def test_unlabelled_ring_fails(tmp_path):
+    failed(ring_check(gds(tmp_path, planted.ring_labelled())),
+           "no closed p+ ring on vss", "p+ on no labelled net")
+
+
+def test_label_on_metal_apart_from_the_ring_fails(tmp_path):
+    failed(ring_check(gds(tmp_path, planted.ring_label_apart())), "p+ on no labelled net")
+
+
+def test_ring_reaches_its_label_through_via1(tmp_path):
+    passed(ring_check(gds(tmp_path, planted.ring_on_met2())), "p+ on vss")
+
+
+def test_ring_does_not_reach_across_a_channel(tmp_path):
+    failed(ring_check(gds(tmp_path, planted.ring_through_channel())), "p+ on no labelled net")
+
+
+def test_ring_beyond_the_table_fails(tmp_path):
+    path = table(tmp_path, 'two_rings = [{ kind = "p+", net = "vss" }]\n')
+    failed(ring_check(gds(tmp_path, planted.two_rings()), path),
+           "the n+ ring on vdd", "not one the ring table asks for")
+
+
+# ------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------
+
+def test_cell_without_an_entry_fails(tmp_path):
+    result = failed(rings.check(gds(tmp_path, planted.ring_closed())),
+                    "no entry in the ring table rings.toml")
+    assert result.cell == "ring_closed"
+
+
+def test_missing_table_fails(tmp_path):
+    failed(ring_check(gds(tmp_path, planted.ring_closed()), tmp_path / "absent.toml"),
+           "no ring table at")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = table(tmp_path, "ring_closed = [{ kind = \n")
+    failed(ring_check(gds(tmp_path, planted.ring_closed()), path), "cannot be read")
+
+
+@pytest.mark.parametrize("entry", [
+    '[]',
+    '"p+ vss"',
+    '[{ kind = "p", net = "vss" }]',
+    '[{ kind = "p+" }]',
+    '[{ kind = "p+", net = "" }]',
+    '[{ kind = "p+", net = "vss", width = 0.41 }]',
+])
+def test_malformed_entry_fails(tmp_path, entry):
+    path = table(tmp_path, f"ring_closed = {entry}\n")
+    failed(ring_check(gds(tmp_path, planted.ring_closed()), path), "is not a list of rings")
+
+
+# ------------------------------------------------------------------
+# Bank
+# ------------------------------------------------------------------
+
+def test_bank_has_both_rings(bank_gds):
+    result = passed(rings.check(bank_gds), "2 ring(s)", "p+ on vss, n+ on vdd")
+    assert result.cell == "sflash_bank"
+
+
+@pytest.mark.parametrize("fault,says", [
+    ("bank_ring_ptap_cut.patch", "no closed p+ ring on vss"),
+    ("bank_ring_ntap_cut.patch", "no closed n+ ring on vdd"),
+])
+def test_bank_with_a_ring_cut_fails(tmp_path, device_folder, bank_gds, fault, says):
+    # bank_gds fills the device folder, so the copy generates no device
+    failed(rings.check(patched_bank(tmp_path, fault, device_folder)), says)
 
 
 # ------------------------------------------------------------------
@@ -237,9 +404,10 @@ def test_unit_has_no_matched_row(unit_gds):
 # Command line
 # ------------------------------------------------------------------
 
-def command(check, *paths):
-    return subprocess.run([sys.executable, "-m", f"sugra.checks.{check}", *map(str, paths)],
-                          cwd=ROOT, capture_output=True, text=True)
+def command(check, *arguments):
+    options = ["--table", str(PLANTED)] if check == "rings" else []
+    return subprocess.run([sys.executable, "-m", f"sugra.checks.{check}", *options,
+                           *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("check,good,bad", [
@@ -265,3 +433,17 @@ def test_command_exit_codes(tmp_path, check, good, bad):
 
     assert command(check).returncode == 2
     assert command(check, "--no-such-option", good_path).returncode == 2
+
+
+def test_rings_command_reads_its_table(tmp_path):
+    path = gds(tmp_path, planted.ring_closed())
+    run = subprocess.run([sys.executable, "-m", "sugra.checks.rings", str(path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "no entry in the ring table" in run.stdout
+
+    run = subprocess.run([sys.executable, "-m", "sugra.checks.rings", "--table",
+                          str(tmp_path / "absent.toml"), str(path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "no ring table at" in run.stdout

@@ -58,14 +58,15 @@ def test_whole_sweep_within_limits():
 # Limits
 # ------------------------------------------------------------------
 
-def test_decision_just_past_one_ns_breaks_the_run():
-    values = range_of(sweep(**{"1.1": {"fall": (700.1, 750.1)}}))
+def test_decision_just_past_the_share_breaks_the_run():
+    # tau = 50 / ln 10 = 21.715 ps, bound = 3200.1 + 300.0 = 3500.1 ps
+    values = range_of(sweep(**{"1.1": {"fall": (3200.1, 3250.1)}}))
     assert values["cm_low_v"] == pytest.approx(0.5)
     assert values["cm_high_v"] == pytest.approx(1.0)
 
 
-def test_decision_just_within_one_ns_holds():
-    values = range_of(sweep(**{"1.1": {"fall": (699.9, 749.9)}}))
+def test_decision_just_within_the_share_holds():
+    values = range_of(sweep(**{"1.1": {"fall": (3199.9, 3249.9)}}))
     assert values["cm_high_v"] == pytest.approx(1.4)
 
 
@@ -126,7 +127,7 @@ def test_run_broken_below_does_not_resume():
 
 
 def test_run_broken_above_does_not_resume():
-    values = range_of(sweep(**{"1.2": {"rise": (800.0, 850.0)}}))
+    values = range_of(sweep(**{"1.2": {"rise": (3300.0, 3350.0)}}))
     assert values["cm_low_v"] == pytest.approx(0.5)
     assert values["cm_high_v"] == pytest.approx(1.1)
 
@@ -139,13 +140,13 @@ def test_run_of_one_step():
 
 def test_empty_range_prints_no_ends(tmp_path, capsys):
     log = tmp_path / "run.log"
-    log.write_text(sweep(**{"0.9": {"fall": (900.0, 950.0)}}))
+    log.write_text(sweep(**{"0.9": {"fall": (3400.0, 3450.0)}}))
     assert main([str(log)]) == 0
     output = capsys.readouterr().out
     assert "cm_empty = 1" in output
     assert "cm_low_v" not in output
     assert "cm_high_v" not in output
-    assert "decision_ns_at_0p9 = 1.2000" in output
+    assert "decision_ns_at_0p9 = 3.7000" in output
 
 
 def test_untimed_operating_point_prints_no_decision(tmp_path, capsys):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 LEVELS         = tuple(round(0.5 + 0.1*index, 1) for index in range(10))
 OPERATING      = 0.9
-DECISION_LIMIT = 1.0
+DECISION_LIMIT = 3.5
 TRIP_LIMIT     = 5.0
 LATE_FACTOR    = math.log(1e6)
 

@@ -298,8 +298,10 @@ def bench(cycles):
                 f".include {environment('SIGNOFF_NETLIST')}"]
 
     # density, window and trip point
+    # ngspice runs no .noise under KLU, which the configuration sets for
+    # every run, so this deck goes back to the sparse solver
     deck = run / "unit_noise.sp"
-    compose(DENSITY, includes, deck)
+    compose(DENSITY, includes + [".option sparse"], deck)
     found = read_figures(simulate(deck, run),
                          ["supply_v", "vthp_v", "trip_mv", "preset_errors", "bracket_errors"])
     if found["preset_errors"] or found["bracket_errors"]:

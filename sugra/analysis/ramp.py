@@ -9,16 +9,26 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
-from scipy.special import erf, erfinv
+from scipy.optimize import minimize
+from scipy.special import erfinv, ndtr
 
-DIRECTIONS  = ("up", "down")
-MIN_SAMPLES = 3          # per direction
-MIN_UNITS   = 2
-FIT_POINTS  = 2          # samples with 0 < n_H < N, one per free parameter
-RETRACE     = 0.1        # allowed vin mismatch between directions, in smallest steps
-LOWEST_NTH  = 6
-MARGIN_NTH  = 5          # highest n_th is N less this
+DIRECTIONS   = ("up", "down")
+MIN_SAMPLES  = 3          # per direction present
+MIN_UNITS    = 2
+FIT_POINTS   = 2          # samples with 0 < n_H < N, one per free parameter
+RETRACE      = 0.1        # allowed vin error, in smallest steps
+WINDOW       = 0.130      # reach of the rising ramp either side of vref, V
+NEAR         = 0.060      # inner part of the window, V
+NEAR_STEP    = 0.008      # longest step within NEAR, V
+FAR_STEP     = 0.016      # longest step beyond, V
+GAP          = 1.5        # a step this many times its neighbours has lost a sample
+LOWEST_NTH   = 6
+MARGIN_NTH   = 5          # highest n_th is N less this
+
+# Trip points lie on the ramp, whose smallest step is 1 mV, so two that
+# differ are at least half a step apart and 31 units then spread at least
+# 90 uV. A spread under 1 uV is rounding of the parsed inputs and reads 0.
+SPREAD_FLOOR = 1e-6       # V
 
 
 class RampError(Exception):
@@ -28,14 +38,20 @@ class RampError(Exception):
 # ------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------
+# A sample run holds only up rows. A nominal run adds down rows after
+# them, starting at the top sample or one step below it.
 
 @dataclass
 class Ramp:
     units: int
     up_vin: np.ndarray
     up_hits: np.ndarray      # samples by units, True for hit = 1
-    down_vin: np.ndarray
+    down_vin: np.ndarray     # empty on a sample run
     down_hits: np.ndarray
+
+    @property
+    def falling(self):
+        return len(self.down_vin) > 0
 
 
 def number(text, line, column):
@@ -80,27 +96,45 @@ def parse(text, vdd):
         if not order or order[-1] != direction:
             if direction in order:
                 raise RampError(f"line {line}: the {direction} samples are split in two blocks")
+            if direction == "down" and not order:
+                raise RampError(f"line {line}: the down samples come before the up samples")
             order.append(direction)
         values = [number(fields[1], line, "vin")]
         values += [number(value, line, f"hit{index}") for index, value in enumerate(fields[2:])]
         samples[direction].append(values)
 
-    # Checks on each direction
-    for direction, values in samples.items():
-        if len(values) < MIN_SAMPLES:
-            raise RampError(f"{len(values)} {direction} samples, at least {MIN_SAMPLES} are needed")
-    arrays = {direction: np.array(values) for direction, values in samples.items()}
-    up_vin = arrays["up"][:, 0]
-    down_vin = arrays["down"][:, 0]
+    # Rising ramp
+    if len(samples["up"]) < MIN_SAMPLES:
+        raise RampError(f"{len(samples['up'])} up samples, at least {MIN_SAMPLES} are needed")
+    up = np.array(samples["up"])
+    up_vin = up[:, 0]
     if np.any(np.diff(up_vin) <= 0):
         raise RampError("vin does not rise at every up sample")
-    if np.any(np.diff(down_vin) >= 0):
-        raise RampError("vin does not fall at every down sample")
-    retrace(up_vin, down_vin)
+    gaps(up_vin)
+
+    # Falling ramp of a nominal run
+    down = np.array(samples["down"]).reshape(-1, units + 1)
+    down_vin = down[:, 0]
+    if len(down) > 0:
+        if len(down) < MIN_SAMPLES:
+            raise RampError(f"{len(down)} down samples, at least {MIN_SAMPLES} are needed")
+        if np.any(np.diff(down_vin) >= 0):
+            raise RampError("vin does not fall at every down sample")
+        retrace(up_vin, down_vin)
 
     return Ramp(units=units,
-                up_vin=up_vin, up_hits=arrays["up"][:, 1:] > vdd / 2,
-                down_vin=down_vin, down_hits=arrays["down"][:, 1:] > vdd / 2)
+                up_vin=up_vin, up_hits=up[:, 1:] > vdd / 2,
+                down_vin=down_vin, down_hits=down[:, 1:] > vdd / 2)
+
+
+def gaps(vin):
+    # A lost sample leaves one step longer than both of its neighbours
+    steps = np.diff(vin)
+    for index, step in enumerate(steps):
+        neighbours = np.concatenate([steps[max(index - 1, 0):index], steps[index + 1:index + 2]])
+        if len(neighbours) and np.all(step > GAP * neighbours):
+            raise RampError(f"the up samples step {step * 1e3:.1f} mV from {vin[index]:.6f} V, "
+                            f"over {GAP} times the steps beside it, a sample is missing")
 
 
 def retrace(up_vin, down_vin):
@@ -125,6 +159,38 @@ def read(path, vdd):
 
 
 # ------------------------------------------------------------------
+# Checks against vref
+# ------------------------------------------------------------------
+
+def window(ramp, vref):
+    """The rising ramp must reach vref +- WINDOW within the step limits."""
+    if not math.isfinite(vref):
+        raise RampError(f"vref {vref} V is not a finite value")
+    vin = ramp.up_vin
+    tolerance = RETRACE * np.min(np.diff(vin))
+    if vin[0] > vref - WINDOW + tolerance or vin[-1] < vref + WINDOW - tolerance:
+        raise RampError(f"the ramp from {vin[0]:.6f} V to {vin[-1]:.6f} V does not reach "
+                        f"vref {vref} V +-{WINDOW * 1e3:.0f} mV, a sample is missing at an end")
+
+    distance = np.maximum(np.abs(vin[:-1] - vref), np.abs(vin[1:] - vref))
+    limits = np.where(distance <= NEAR + tolerance, NEAR_STEP, FAR_STEP)
+    steps = np.diff(vin)
+    long = np.flatnonzero(steps > limits + tolerance)
+    if len(long):
+        index = long[0]
+        raise RampError(f"the up samples step {steps[index] * 1e3:.1f} mV from "
+                        f"{(vin[index] - vref) * 1e3:+.1f} mV about vref, more than "
+                        f"{limits[index] * 1e3:.0f} mV, a sample is missing")
+
+
+def polarity(ramp):
+    falls = np.count_nonzero(ramp.up_hits[0] & ~ramp.up_hits[-1])
+    if falls > ramp.units / 2:
+        raise RampError(f"hit falls as vin rises on {falls} of {ramp.units} units, "
+                        f"the hit polarity is inverted")
+
+
+# ------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------
 
@@ -135,8 +201,10 @@ class Crossings:
     toggled: np.ndarray
 
 
-def crossings(vin, states):
-    """Midpoint between the last False and the first sample of the final run of True."""
+def crossings(vin, states, ends=None):
+    """Midpoint between the last False and the first sample of the final run of True.
+    A censored unit is placed at ends, the window's (first, last) in sample order."""
+    first, last = (vin[0], vin[-1]) if ends is None else ends
     samples = len(vin)
     changes = np.count_nonzero(np.diff(states.astype(int), axis=0), axis=0)
     below = np.where(~states, np.arange(samples)[:, None], -1)
@@ -149,31 +217,117 @@ def crossings(vin, states):
     low = last_false < 0
     high = last_false == samples - 1
     inside = ~(low | high)
-    points[low] = vin[0]
-    points[high] = vin[-1]
+    points[low] = first
+    points[high] = last
     points[inside] = (vin[last_false[inside]] + vin[last_false[inside] + 1]) / 2
     return Crossings(points=points, censored=low | high, toggled=changes > 1)
+
+
+def rising_trips(ramp):
+    return crossings(ramp.up_vin, ramp.up_hits)
+
+
+def falling_trips(ramp):
+    """Trips of the falling ramp, censored units at the same window ends as rising."""
+    vin, hits = ramp.down_vin, ramp.down_hits
+    if len(vin) == len(ramp.up_vin) - 1:
+        # Starting one step below the top, the falling ramp follows the
+        # top decision of the rising one, which is its first sample
+        vin = np.concatenate([ramp.up_vin[-1:], vin])
+        hits = np.concatenate([ramp.up_hits[-1:], hits])
+    return crossings(vin, ~hits, (ramp.up_vin[-1], ramp.up_vin[0]))
+
+
+def spread(offsets):
+    sigma = float(np.std(offsets, ddof=1))
+    return 0.0 if sigma < SPREAD_FLOOR else sigma
 
 
 # ------------------------------------------------------------------
 # Fit of Eq. 5
 # ------------------------------------------------------------------
+# n_H rises by the number of units that trip in each step, so its
+# increments are multinomial over the bins (-inf, v0], (v0, v1], ...,
+# (v_last, inf) of a normal of unknown centre and sigma.
 
-def probability(vin, centre, sigma):
-    return 0.5 + 0.5 * erf((vin - centre) / (math.sqrt(2) * sigma))
+@dataclass
+class Fit:
+    centre: float            # less vref, V
+    sigma: float             # of the normal, V
+    grid_sigma: float        # as the midpoint rule reads it on the ramp, V
+    bounded: bool
 
 
-def fit(vin, counts, units, vref, centre, sigma):
-    """Sigma and centre (V, centre less vref) of Eq. 5 fitted to n_H / N."""
+def monotone(counts):
+    """Least-squares non-decreasing fit of n_H, pooling adjacent violators."""
+    blocks = []
+    for count in counts.astype(float):
+        blocks.append([count, 1])
+        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+            value, size = blocks.pop()
+            blocks[-1] = [(blocks[-1][0] * blocks[-1][1] + value * size) / (blocks[-1][1] + size),
+                          blocks[-1][1] + size]
+    return np.concatenate([np.full(size, value) for value, size in blocks])
+
+
+def bin_masses(edges, centre, sigma):
+    """Normal probability of each bin between the sorted edges, -inf and inf added."""
+    z = (np.concatenate([[-np.inf], edges, [np.inf]]) - centre) / sigma
+    lower, upper = z[:-1], z[1:]
+    # Upper tails above the centre, so that far bins keep their digits
+    return np.where(lower > 0, ndtr(-lower) - ndtr(-upper), ndtr(upper) - ndtr(lower))
+
+
+def bin_places(edges):
+    """Where the midpoint rule puts a trip in each bin, the outer two at the ends."""
+    return np.concatenate([edges[:1], (edges[:-1] + edges[1:]) / 2, edges[-1:]])
+
+
+def grid_variance(edges, centre, sigma):
+    """Variance of the trips of a normal as the midpoint rule reads them."""
+    places = bin_places(edges)
+    masses = bin_masses(edges, centre, sigma)
+    mean = np.sum(masses * places)
+    return float(np.sum(masses * (places - mean) ** 2))
+
+
+def fit(vin, counts, units, vref):
+    """Likelihood fit of Eq. 5 to n_H on the rising ramp."""
     scale = 1e3
-    try:
-        (centre_mv, sigma_mv), _ = curve_fit(
-            probability, (vin - vref) * scale, counts / units,
-            p0=[centre * scale, sigma * scale],
-            bounds=([-np.inf, 1e-6], [np.inf, np.inf]))
-    except (RuntimeError, ValueError) as error:
-        raise RampError(f"the fit of Eq. 5 failed: {error}") from None
-    return float(centre_mv) / scale, float(sigma_mv) / scale
+    edges = (vin - vref) * scale
+    increments = np.diff(np.concatenate([[0.0], monotone(counts), [units]]))
+    occupied = increments > 0
+
+    def cost(parameters):
+        centre, log_sigma = parameters
+        masses = bin_masses(edges, centre, math.exp(log_sigma))[occupied]
+        return -np.sum(increments[occupied] * np.log(np.maximum(masses, 1e-300)))
+
+    # Start from the binned moments, bounded by the finest step and the whole ramp
+    places = bin_places(edges)
+    smallest = float(np.min(np.diff(edges)))
+    span = float(edges[-1] - edges[0])
+    limits = [(edges[0] - span, edges[-1] + span),
+              (math.log(1e-3 * smallest), math.log(10 * span))]
+    centre = float(np.sum(increments * places) / units)
+    deviation = math.sqrt(np.sum(increments * (places - centre) ** 2) / units)
+    start = [centre, float(np.clip(math.log(max(deviation, smallest / 2)), *limits[1]))]
+    result = minimize(cost, start, method="Nelder-Mead", bounds=limits,
+                      options={"xatol": 1e-7, "fatol": 1e-11, "maxiter": 4000})
+    if not (result.success and np.all(np.isfinite(result.x))):
+        raise RampError(f"the fit of Eq. 5 did not converge: {result.message}")
+    centre, log_sigma = (float(value) for value in result.x)
+    bounded = any(min(abs(value - low), abs(value - high)) < 1e-6
+                  for value, (low, high) in zip(result.x, limits))
+
+    # sigma_mv is the sample deviation of the midpoints. The likelihood
+    # sigma divides by N, so it is scaled to N - 1, and it is then read on
+    # the same grid by the midpoint rule, which adds the quantisation
+    # (about step^2 / 12 in variance) that sigma_mv carries.
+    sigma = math.exp(log_sigma) * math.sqrt(units / (units - 1))
+    grid_sigma = math.sqrt(grid_variance(edges, centre, sigma))
+    return Fit(centre=centre / scale, sigma=sigma / scale, grid_sigma=grid_sigma / scale,
+               bounded=bounded)
 
 
 def effective_threshold(nth, units, vref, centre, sigma):
@@ -186,31 +340,24 @@ def effective_threshold(nth, units, vref, centre, sigma):
 # ------------------------------------------------------------------
 
 def figures(ramp, vref):
-    """Figures as (name, value) pairs in print order, and note lines."""
-    if not math.isfinite(vref):
-        raise RampError(f"vref {vref} V is not a finite value")
-    if not ramp.up_vin[0] < vref < ramp.up_vin[-1]:
-        raise RampError(f"vref {vref} V lies outside the ramp from {ramp.up_vin[0]} V "
-                        f"to {ramp.up_vin[-1]} V")
+    """Figures as (name, value) pairs in print order, and note lines. The
+    falling-ramp figures are given only when the table has down rows."""
+    window(ramp, vref)
+    polarity(ramp)
     units = ramp.units
-    up = crossings(ramp.up_vin, ramp.up_hits)
-    down = crossings(ramp.down_vin, ~ramp.down_hits)
-    up_offsets = up.points - vref
-    down_offsets = down.points - vref
 
     # Trip points one unit at a time
-    sigma = float(np.std(up_offsets, ddof=1))
-    mean_up = float(np.mean(up_offsets))
-    mean_down = float(np.mean(down_offsets))
-    worse = mean_down if abs(mean_down) > abs(mean_up) else mean_up
-    memory = float(np.max(np.abs(up_offsets - down_offsets)))
-    censored = up.censored | down.censored
-    toggled = up.toggled | down.toggled
+    up = rising_trips(ramp)
+    offsets = up.points - vref
+    sigma = spread(offsets)
+    censored = up.censored.copy()
+    toggled = up.toggled.copy()
+    if ramp.falling:
+        down = falling_trips(ramp)
+        censored |= down.censored
+        toggled |= down.toggled
     values = [("sigma_mv", sigma * 1e3),
-              ("mean_offset_mv", worse * 1e3),
-              ("mean_offset_up_mv", mean_up * 1e3),
-              ("mean_offset_down_mv", mean_down * 1e3),
-              ("memory_mv_worst", memory * 1e3),
+              ("mean_offset_mv", float(np.mean(offsets)) * 1e3),
               ("censored_units", int(np.count_nonzero(censored))),
               ("toggled_units", int(np.count_nonzero(toggled)))]
     notes = []
@@ -218,6 +365,16 @@ def figures(ramp, vref):
         notes.append(f"units beyond the ramp, placed at its ends: {listing(censored)}")
     if toggled.any():
         notes.append(f"units that change more than once in a direction: {listing(toggled)}")
+
+    # Falling ramp of a nominal run
+    if ramp.falling:
+        values.append(("mean_offset_down_mv", float(np.mean(down.points - vref)) * 1e3))
+        inside = ~censored
+        if inside.any():
+            memory = np.max(np.abs(up.points - down.points)[inside])
+            values.append(("memory_mv_worst", float(memory) * 1e3))
+        else:
+            notes.append("every unit is beyond the ramp, so memory_mv_worst is left out")
 
     # Fit of n_H on the rising ramp
     counts = np.count_nonzero(ramp.up_hits, axis=1)
@@ -230,10 +387,13 @@ def figures(ramp, vref):
         notes.append(f"n_H lies between 0 and {units} at {between} rising samples, too few "
                      f"for the fit of Eq. 5, so its figures are left out")
         return values, notes
-    centre, fit_sigma = fit(ramp.up_vin, counts, units, vref, mean_up, sigma)
-    values += [("fit_sigma_mv", fit_sigma * 1e3),
-               ("fit_centre_mv", centre * 1e3),
-               ("fit_sigma_error_pct", (fit_sigma - sigma) / sigma * 100)]
+    result = fit(ramp.up_vin, counts, units, vref)
+    values += [("fit_sigma_mv", result.grid_sigma * 1e3),
+               ("fit_normal_sigma_mv", result.sigma * 1e3),
+               ("fit_centre_mv", result.centre * 1e3),
+               ("fit_sigma_error_pct", (result.grid_sigma - sigma) / sigma * 100)]
+    if result.bounded:
+        notes.append("the fit of Eq. 5 stopped at a bound of its centre or sigma")
 
     # Thresholds against Eq. 7
     thresholds = np.arange(LOWEST_NTH, units - MARGIN_NTH + 1)
@@ -242,8 +402,8 @@ def figures(ramp, vref):
                      f"so threshold_error_sigma is left out")
         return values, notes
     reached = crossings(ramp.up_vin, counts[:, None] >= thresholds[None, :])
-    expected = effective_threshold(thresholds, units, vref, centre, fit_sigma)
-    error = np.max(np.abs(reached.points - expected)) / fit_sigma
+    expected = effective_threshold(thresholds, units, vref, result.centre, result.sigma)
+    error = np.max(np.abs(reached.points - expected)) / result.sigma
     values.append(("threshold_error_sigma", float(error)))
     return values, notes
 

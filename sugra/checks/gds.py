@@ -83,13 +83,22 @@ def at(layout, point):
 # Command line
 # ------------------------------------------------------------------
 
-def main(check, name, argv=None):
-    parser = argparse.ArgumentParser(prog=f"python -m sugra.checks.{name}")
-    parser.add_argument("gds", nargs="+", type=Path, help="GDS files to check")
-    args = parser.parse_args(argv)
+def parser(name):
+    arguments = argparse.ArgumentParser(prog=f"python -m sugra.checks.{name}")
+    arguments.add_argument("gds", nargs="+", type=Path, help="GDS files to check")
+    return arguments
+
+
+def report(check, paths):
+    """Print one line per file; exit code 1 if any failed."""
     failed = False
-    for path in args.gds:
+    for path in paths:
         result = check(path)
         print(result.line, flush=True)
         failed = failed or not result.passed
     return 1 if failed else 0
+
+
+def main(check, name, argv=None):
+    args = parser(name).parse_args(argv)
+    return report(check, args.gds)

@@ -1,17 +1,61 @@
 # ------------------------------------------------------------------
-# rings.py    tap rings around every gate of a cell
+# rings.py    required tap rings around every gate of a cell
 # ------------------------------------------------------------------
 
 import sys
+import tomllib
+from pathlib import Path
 
 import klayout.db as db
 
-from sugra import tech
+from sugra import ROOT, tech
 from sugra.checks import gds
 from sugra.checks.gds import Failure
 
 CHECK = "rings"
+TABLE = ROOT / "designs" / "rings.toml"
+KINDS = ("p+", "n+")
 
+# contacts and routing from the tap up, each layer joined to the next
+STACK = (tech.LICON, tech.LI, tech.MCON, tech.MET1, tech.VIA1, tech.MET2, tech.VIA2, tech.MET3)
+
+
+# ------------------------------------------------------------------
+# Ring table
+# ------------------------------------------------------------------
+
+def required(table, name):
+    """(kind, net) of every ring the table asks of cell name."""
+    table = Path(table)
+    if not table.is_file():
+        raise Failure(name, f"no ring table at {table}")
+    try:
+        with open(table, "rb") as handle:
+            entries = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise Failure(name, f"the ring table {table.name} cannot be read ({error})") from None
+
+    if name not in entries:
+        raise Failure(name, f"no entry in the ring table {table.name}, so the rings "
+                            f"it must have are unknown")
+    rings = entries[name]
+    malformed = Failure(name, f"the entry in the ring table {table.name} is not a list "
+                              f"of rings with kind p+ or n+ and a net")
+    if not isinstance(rings, list) or not rings:
+        raise malformed
+    needs = []
+    for ring in rings:
+        if not isinstance(ring, dict) or set(ring) != {"kind", "net"}:
+            raise malformed
+        if ring["kind"] not in KINDS or not isinstance(ring["net"], str) or not ring["net"]:
+            raise malformed
+        needs.append((ring["kind"], ring["net"]))
+    return needs
+
+
+# ------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------
 
 def hole_region(ring):
     hull = db.Region(db.Polygon(list(ring.each_point_hull())))
@@ -34,7 +78,82 @@ def ring_kind(layout, name, ring, nwell, nsdm, psdm):
     return "p+" if under_p else "n+"
 
 
-def rings(path):
+# ------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------
+
+class Nets:
+    """Connectivity from tap through licon, li1 and metal to met3.
+
+    Diffusion joins only where it is not under poly, so that no source
+    is joined to its drain. Wells and substrate are left out, so that a
+    ring takes its net from the metal it reaches and from nothing else.
+    """
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {layer: self.layer(layer) for layer in (tech.TAP, tech.DIFF, tech.POLY) + STACK}
+        source_drain = layers[tech.DIFF] - layers[tech.POLY]
+        self.extractor.register(source_drain, "source_drain")
+
+        # conductors and cuts
+        below = (layers[tech.TAP], source_drain, layers[tech.POLY])
+        for region in below + tuple(layers[layer] for layer in STACK):
+            self.extractor.connect(region)
+        for region in below:
+            self.extractor.connect(region, layers[tech.LICON])
+        for lower, upper in zip(STACK, STACK[1:]):
+            self.extractor.connect(layers[lower], layers[upper])
+        self.extractor.extract_netlist()
+        self.layers = layers
+        self.labels = self.port_labels()
+
+    def layer(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            index = self.layout.layer(*layer)
+        return self.extractor.make_layer(index, f"{layer[0]}_{layer[1]}")
+
+    def key(self, layer, point):
+        """Net under point with its instance path, or None."""
+        path = []
+        net = self.extractor.probe_net(self.layers[layer], point, path)
+        if net is None:
+            return None
+        return (tuple(sc.id() for sc in path), net.circuit().name, net.cluster_id)
+
+    def port_labels(self):
+        """Texts of the top cell by the net of the metal under them."""
+        labels = {}
+        for layer, text_layer in tech.LABEL.items():
+            index = self.layout.find_layer(*text_layer)
+            if index is None:
+                continue
+            for shape in self.top.shapes(index).each():
+                if shape.is_text():
+                    text = shape.text
+                    key = self.key(layer, db.Point(text.x, text.y))
+                    if key is not None:
+                        labels.setdefault(key, set()).add(text.string)
+        return labels
+
+    def of_ring(self, ring):
+        """Port labels on the net of a closed tap loop."""
+        inside = ring.decompose_trapezoids()[0].bbox().center()
+        return self.labels.get(self.key(tech.TAP, inside), set())
+
+
+def on(labels):
+    return " and ".join(sorted(labels)) if labels else "no labelled net"
+
+
+# ------------------------------------------------------------------
+# Check
+# ------------------------------------------------------------------
+
+def rings(path, table=TABLE):
     layout, top = gds.read(path)
     name = top.name
 
@@ -65,13 +184,37 @@ def rings(path):
         raise Failure(name, f"{len(outside)} of {gates.count()} gate(s) lie outside every "
                             f"ring, the first at {where}")
 
-    counts = ", ".join(f"{kinds.count(kind)} {kind}" for kind in ("p+", "n+") if kind in kinds)
-    return name, f"{len(loops)} ring(s) around {gates.count()} gate(s) ({counts})"
+    # rings the table asks for, each on its net
+    needs = required(table, name)
+    nets = Nets(layout, top)
+    found = [(kind, nets.of_ring(ring)) for kind, ring in zip(kinds, loops)]
+    names = ", ".join(f"{kind} on {on(labels)}" for kind, labels in found)
+    for kind, net in needs:
+        if (kind, {net}) not in found:
+            raise Failure(name, f"no closed {kind} ring on {net}, the closed ring(s) "
+                                f"found are {names}")
+    for (kind, labels), ring in zip(found, loops):
+        if not any(kind == need and labels == {net} for need, net in needs):
+            where = gds.at(layout, ring.bbox().center())
+            raise Failure(name, f"the {kind} ring on {on(labels)} around {where} is not "
+                                f"one the ring table asks for")
+
+    counts = ", ".join(f"{kinds.count(kind)} {kind}" for kind in KINDS if kind in kinds)
+    asked = ", ".join(f"{kind} on {net}" for kind, net in needs)
+    return name, f"{len(loops)} ring(s) around {gates.count()} gate(s) ({counts}), {asked}"
 
 
-def check(path):
-    return gds.run(CHECK, rings, path)
+def check(path, table=TABLE):
+    return gds.run(CHECK, lambda gds_path: rings(gds_path, table), path)
+
+
+def main(argv=None):
+    parser = gds.parser(CHECK)
+    parser.add_argument("--table", type=Path, default=TABLE,
+                        help="rings each cell must have (default: designs/rings.toml)")
+    args = parser.parse_args(argv)
+    return gds.report(lambda path: check(path, args.table), args.gds)
 
 
 if __name__ == "__main__":
-    sys.exit(gds.main(check, CHECK))
+    sys.exit(main())

@@ -12,15 +12,22 @@ from pathlib import Path
 import numpy as np
 
 from sugra import ROOT
-from sugra.analysis import ramp
+from sugra.analysis import power, ramp
 
 DECK   = ROOT / "benches" / "bank_ramp.sp"
 VREF   = 0.9
 UNITS  = 31
 PERIOD = 10e-9
+# The samples hold their trip points within 0.2 mV of a 50 ps run at
+# 100 ps, but the power moves by 1.07%, so the nominal run, which
+# alone gives power_uw, steps 50 ps.
+TSTEP         = 100e-12
+TSTEP_NOMINAL = 50e-12
 POWER_CYCLES = 10
 POWER_SWING  = 0.05
+POWER_SHIFT  = 2e-9      # power window starts and ends clear of the clock edges
 FIGURE = re.compile(r"^\s*power_uw\s*=\s*(\S+)\s*$", re.MULTILINE)
+LOAD   = re.compile(r"^\.param\s+cload\s*=\s*(\d+(?:\.\d*)?)f\s*$", re.MULTILINE)
 ERROR  = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -45,13 +52,19 @@ def steps(form="short"):
     return np.concatenate([outer, inner, -outer[::-1][1:]]) * 1e-3
 
 
-def plan(form="short"):
-    """(direction, vin) of every cycle: up, down, then the power cycles."""
+def plan(form="short", nominal=True):
+    """(direction, vin) of every cycle.
+
+    A Monte Carlo sample ramps up only. The nominal run also ramps back
+    down on the same grid and ends in the power cycles, the first of
+    them above vref so that every hit toggles in each of them.
+    """
     rising = steps(form)
     cycles = [("up", VREF + value) for value in rising]
-    cycles += [("down", VREF + value) for value in rising[::-1][1:]]
-    cycles += [("power", VREF + POWER_SWING * (1 if k % 2 else -1))
-               for k in range(POWER_CYCLES)]
+    if nominal:
+        cycles += [("down", VREF + value) for value in rising[::-1][1:]]
+        cycles += [("power", VREF + POWER_SWING * (-1 if k % 2 else 1))
+                   for k in range(POWER_CYCLES)]
     return cycles
 
 
@@ -67,49 +80,87 @@ def pwl(cycles):
 # Run
 # ------------------------------------------------------------------
 
-def deck(cycles, includes):
+def deck(cycles, includes, tstep=TSTEP):
     text = DECK.read_text().splitlines()
-    first_power = next(k for k, (kind, _) in enumerate(cycles) if kind == "power")
-    parameters = [f".csparam samples = {first_power}",
+    samples = sum(1 for kind, _ in cycles if kind != "power")
+    power = [k for k, (kind, _) in enumerate(cycles) if kind == "power"]
+    window = (power[0] * PERIOD + POWER_SHIFT, (power[-1] + 1) * PERIOD + POWER_SHIFT) \
+        if power else (0.0, 0.0)
+    parameters = [f".csparam samples = {samples}",
+                  f".csparam tstep = {tstep:.4e}",
                   f".csparam tstop = {(len(cycles) + 1) * PERIOD:.4e}",
-                  f".csparam power_from = {first_power * PERIOD:.4e}",
-                  f".csparam power_to = {len(cycles) * PERIOD:.4e}"]
+                  f".csparam power_from = {window[0]:.4e}",
+                  f".csparam power_to = {window[1]:.4e}"]
     body = "\n".join(text[1:]).replace("RAMP", pwl(cycles))
     return "\n".join([text[0], *includes, *parameters, body]) + "\n"
 
 
 def table(path, cycles):
-    """The deck's cycle lines as the ramp table, one direction a block."""
+    """The deck's lines as the ramp table, one direction a block.
+
+    Each line's vin must be the planned vin of its own cycle, which
+    catches a vin read after the input has moved on.
+    """
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0][:2] != ["cycle", "vin"]:
         raise BenchError(f"{path.name} has no header")
+    samples = [(kind, vin) for kind, vin in cycles if kind != "power"]
+    if len(lines) - 1 != len(samples):
+        raise BenchError(f"{path.name} has {len(lines) - 1} samples, the plan has {len(samples)}")
     rows = ["direction vin " + " ".join(f"hit{k}" for k in range(UNITS))]
-    for fields in lines[1:]:
+    for k, fields in enumerate(lines[1:]):
         if len(fields) != UNITS + 2:
             raise BenchError(f"{path.name}: a line has {len(fields)} columns: {' '.join(fields)}")
-        kind = cycles[int(float(fields[0]))][0]
+        try:
+            cycle, vin = int(float(fields[0])), float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path.name}: line {k + 2} does not start with a cycle "
+                             f"and a vin: {' '.join(fields[:2])}") from None
+        kind, planned = samples[k]
+        if cycle != k or abs(vin - planned) > 1e-4:
+            raise BenchError(f"{path.name}: sample {k} reads cycle {cycle} at vin {vin:.6f} V, "
+                             f"the plan has cycle {k} at {planned:.6f} V")
         rows.append(" ".join([kind, *fields[1:]]))
     return "\n".join(rows) + "\n"
 
 
-def run(folder, includes, vdd, form="short"):
-    cycles = plan(form)
+def hit_load():
+    found = LOAD.findall(DECK.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{DECK.name} has no single '.param cload = Nf' line")
+    return float(found[0]) * 1e-15
+
+
+def run(folder, includes, vdd, form="short", nominal=True, tstep=TSTEP, netlist=None):
+    cycles = plan(form, nominal)
     path = folder / "bank_ramp.sp"
-    path.write_text(deck(cycles, includes))
+    path.write_text(deck(cycles, includes, tstep))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     (folder / "bank_ramp.log").write_text(output)
     if result.returncode != 0 or ERROR.search(output):
         raise BenchError(f"ngspice failed, see {folder / 'bank_ramp.log'}")
-    power = FIGURE.findall(output)
-    if len(power) != 1:
-        raise BenchError("no power_uw line in the ngspice output")
 
     values, notes = ramp.figures(ramp.parse(table(folder / "bank_ramp.txt", cycles), vdd), VREF)
-    return [("power_uw", float(power[0]))] + values, notes
+    printed = FIGURE.findall(output)
+    if nominal:
+        if len(printed) != 1:
+            raise BenchError("no power_uw line in the ngspice output")
+        values = [("power_uw", float(printed[0]))] + values
+
+        # C V^2 f of the extracted node capacitances, at the tt constants
+        if netlist is not None:
+            try:
+                hand, _ = power.estimate(netlist, vdd, 1 / PERIOD, hit_load())
+            except power.PowerError as error:
+                raise BenchError(f"power estimate: {error}") from None
+            values += [("power_hand_uw", hand), ("power_ratio", float(printed[0]) / hand)]
+    elif printed:
+        raise BenchError("a sample run printed power_uw, which only the nominal run measures")
+    return values, notes
 
 
 def environment(name):
@@ -122,12 +173,17 @@ def environment(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sugra.sflash.ramp_bench")
     parser.add_argument("--form", choices=("short", "long"), default="short")
+    parser.add_argument("--tstep", type=float, help="transient step, s")
     args = parser.parse_args(argv)
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        includes = [f".include {environment('SIGNOFF_HEADER')}",
-                    f".include {environment('SIGNOFF_NETLIST')}"]
-        values, notes = run(folder, includes, float(environment("SIGNOFF_VDD")), args.form)
+        netlist = environment("SIGNOFF_NETLIST")
+        includes = [f".include {environment('SIGNOFF_HEADER')}", f".include {netlist}"]
+        # signoff leaves the seed empty on the runs without mismatch
+        nominal = not os.environ.get("SIGNOFF_SEED")
+        tstep = args.tstep or (TSTEP_NOMINAL if nominal else TSTEP)
+        values, notes = run(folder, includes, float(environment("SIGNOFF_VDD")),
+                            args.form, nominal, tstep, netlist)
     except (BenchError, ramp.RampError) as error:
         sys.exit(f"bank_ramp: {error}")
     print(ramp.report(values, notes))

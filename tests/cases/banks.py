@@ -49,12 +49,13 @@ def quantiles(sigma=SIGMA, units=UNITS):
 # Bank
 # ------------------------------------------------------------------
 
-def decisions(offsets, steps, memory=0.0, vref=VREF):
-    """Hits of the rising and then the falling ramp, samples by units."""
+def decisions(offsets, steps, memory=0.0, vref=VREF, falling=False):
+    """Hits of the rising ramp and, for a nominal run, of the falling
+    ramp that starts one step below the top, samples by units."""
     trips = vref + np.asarray(offsets, dtype=float)
     memory = np.broadcast_to(np.asarray(memory, dtype=float), trips.shape)
     up = vref + np.asarray(steps)
-    down = up[::-1]
+    down = up[-2::-1] if falling else up[:0]
 
     # memory is the trip after a 0 less the trip after a 1, and each
     # previous decision moves the trip half of it
@@ -63,7 +64,7 @@ def decisions(offsets, steps, memory=0.0, vref=VREF):
     for vin in np.concatenate([up, down]):
         state = vin > trips + np.where(state, -memory / 2, memory / 2)
         hits.append(state)
-    hits = np.array(hits)
+    hits = np.array(hits).reshape(-1, len(trips))
     return up, hits[:len(up)], down, hits[len(up):]
 
 
@@ -77,13 +78,17 @@ def table(up, up_hits, down, down_hits, vdd=VDD):
     return "\n".join(lines) + "\n"
 
 
-def write(path, offsets, steps=None, memory=0.0, toggles=(), vref=VREF, vdd=VDD):
+def write(path, offsets, steps=None, memory=0.0, toggles=(), inverted=(), falling=False,
+          vref=VREF, vdd=VDD):
     """Table of a bank with ideal comparators. toggles holds (direction, sample, unit)
-    triples whose hit is inverted."""
+    triples whose hit is inverted, inverted the units whose hit is inverted throughout.
+    falling adds the falling ramp of a nominal run."""
     steps = short_ramp() if steps is None else steps
-    up, up_hits, down, down_hits = decisions(offsets, steps, memory, vref)
+    up, up_hits, down, down_hits = decisions(offsets, steps, memory, vref, falling)
     flipped = {"up": up_hits, "down": down_hits}
     for direction, sample, unit in toggles:
         flipped[direction][sample, unit] = ~flipped[direction][sample, unit]
+    for hits in flipped.values():
+        hits[:, list(inverted)] = ~hits[:, list(inverted)]
     path.write_text(table(up, up_hits, down, down_hits, vdd))
     return path

@@ -24,6 +24,7 @@ JOIN_X  = -0.50   # first riser joining a net's upper and lower buses
 IMPLANT = 0.125   # implant beyond diffusion and tap
 WELL    = 0.18    # nwell beyond diffusion and tap
 RING    = 0.41    # tap ring width
+PAD     = 0.33    # li1 and met1 pads over a tap contact
 
 IMPLANTS = {"nfet": tech.NSDM, "pfet": tech.PSDM}
 
@@ -128,8 +129,23 @@ def wire(drawing, cell, terminals):
         drawing.box(cell, tech.MET1, min(xs) - BUS / 2, y - BUS / 2, max(xs) + BUS / 2, y + BUS / 2)
 
 
-def ring(drawing, cell, x1, y1, x2, y2, implant, enclosure=IMPLANT, missing=None):
-    """Tap ring of four segments around the hole (x1, y1)-(x2, y2)."""
+def label(drawing, x, y, net, layer=tech.MET1):
+    drawing.top.shapes(drawing.layout.layer(*tech.LABEL[layer])).insert(db.DText(net, x, y))
+
+
+def contact(drawing, cell, x, y):
+    """licon, li1, mcon and a met1 pad centred on (x, y)."""
+    for layer, size in ((tech.LICON, CUT), (tech.LI, PAD), (tech.MCON, CUT), (tech.MET1, PAD)):
+        drawing.square(cell, layer, x, y, size)
+
+
+def ring(drawing, cell, x1, y1, x2, y2, implant, enclosure=IMPLANT, missing=None,
+         net=None, shift=0.0):
+    """Tap ring of four segments around the hole (x1, y1)-(x2, y2).
+
+    The bottom segment carries a contact up to a met1 pad, labelled net
+    at shift um right of the pad centre.
+    """
     segments = {
         "bottom": (x1 - RING, y1 - RING, x2 + RING, y1),
         "top":    (x1 - RING, y2, x2 + RING, y2 + RING),
@@ -142,6 +158,11 @@ def ring(drawing, cell, x1, y1, x2, y2, implant, enclosure=IMPLANT, missing=None
         drawing.box(cell, tech.TAP, a, b, c, d)
         if implant:
             drawing.box(cell, implant, a - enclosure, b - enclosure, c + enclosure, d + enclosure)
+
+    x, y = (x1 + x2) / 2, y1 - RING / 2
+    contact(drawing, cell, x, y)
+    if net:
+        label(drawing, x + shift, y, net)
 
 
 def transistor(drawing, kind="nfet"):
@@ -169,9 +190,9 @@ def well(drawing, x1, y1, x2, y2):
     drawing.box(drawing.top, tech.NWELL, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
 
 
-def ringed(name, hole, implant, places, kind="nfet", **options):
+def ringed(name, hole, implant, places, kind="nfet", net="vss", **options):
     drawing = Drawing(name)
-    ring(drawing, drawing.top, *hole, implant, **options)
+    ring(drawing, drawing.top, *hole, implant, net=net, **options)
     for x, y in places:
         drawing.place(transistor(drawing, kind), x, y)
     return drawing
@@ -190,7 +211,7 @@ def ring_device_outside():
 
 
 def ring_nwell():
-    drawing = ringed("ring_nwell", HOLE, tech.NSDM, INSIDE[:1], "pfet")
+    drawing = ringed("ring_nwell", HOLE, tech.NSDM, INSIDE[:1], "pfet", net="vdd")
     well(drawing, *HOLE)
     return drawing
 
@@ -234,9 +255,76 @@ def two_rings():
     """A p+ ring around two nfets beside an n+ ring in nwell around a pfet."""
     drawing = ringed("two_rings", WIDE, tech.PSDM, INSIDE)
     hole = (6.0, 0.0, 8.2, 2.6)
-    ring(drawing, drawing.top, *hole, tech.NSDM)
+    ring(drawing, drawing.top, *hole, tech.NSDM, net="vdd")
     well(drawing, *hole)
     drawing.place(transistor(drawing, "pfet"), 6.6, 0.8)
+    return drawing
+
+
+NESTED = (-1.4, -1.4, 3.6, 4.0)   # p+ ring clear of the n+ ring's nwell
+
+
+def nested(first="p+", cut=None):
+    """An n+ ring in nwell around a pfet, inside a p+ ring, either drawn first.
+
+    cut names the ring ("p+" or "n+") drawn without its right segment.
+    """
+    drawing = Drawing("nested")
+    rings = {
+        "p+": lambda: ring(drawing, drawing.top, *NESTED, tech.PSDM, net="vss",
+                           missing="right" if cut == "p+" else None),
+        "n+": lambda: ring(drawing, drawing.top, *HOLE, tech.NSDM, net="vdd",
+                           missing="right" if cut == "n+" else None),
+    }
+    for kind in (first, "n+" if first == "p+" else "p+"):
+        rings[kind]()
+    well(drawing, *HOLE)
+    drawing.place(transistor(drawing, "pfet"), *INSIDE[0])
+    return drawing
+
+
+def ring_labelled(*nets, shift=0.0):
+    """p+ ring whose met1 pad carries the labels nets, the first at shift."""
+    drawing = ringed("ring_labelled", WIDE, tech.PSDM, INSIDE, net=nets[0] if nets else None,
+                     shift=shift)
+    x, y = (WIDE[0] + WIDE[2]) / 2, WIDE[1] - RING / 2
+    for net in nets[1:]:
+        label(drawing, x, y, net)
+    return drawing
+
+
+def ring_label_apart():
+    """Unlabelled p+ ring beside a met1 pad labelled vss."""
+    drawing = ringed("ring_label_apart", WIDE, tech.PSDM, INSIDE, net=None)
+    drawing.square(drawing.top, tech.MET1, 6.0, -RING / 2, PAD)
+    label(drawing, 6.0, -RING / 2, "vss")
+    return drawing
+
+
+def ring_on_met2():
+    """p+ ring reaching a vss label on met2 through via1."""
+    drawing = ringed("ring_on_met2", WIDE, tech.PSDM, INSIDE, net=None)
+    x, y = (WIDE[0] + WIDE[2]) / 2, WIDE[1] - RING / 2
+    drawing.square(drawing.top, tech.VIA1, x, y, 0.15)
+    drawing.box(drawing.top, tech.MET2, x - 0.15, y - 0.15, 7.0, y + 0.15)
+    label(drawing, 6.8, y, "vss", tech.MET2)
+    return drawing
+
+
+def ring_through_channel():
+    """p+ ring tied to a source whose drain carries the vss label.
+
+    The ring reaches vss only across the channel, so it is on no net.
+    """
+    drawing = ringed("ring_through_channel", WIDE, tech.PSDM, INSIDE, net=None)
+    x, y = INSIDE[0]
+    source, drain, middle = x + STRIP / 2, x + PITCH + STRIP / 2, y + WIDTH / 2
+    drawing.square(drawing.top, tech.LICON, -RING / 2, middle, CUT)
+    drawing.square(drawing.top, tech.LICON, source, middle, CUT)
+    drawing.box(drawing.top, tech.LI, -RING / 2 - LINE / 2, middle - LINE / 2,
+                source + LINE / 2, middle + LINE / 2)
+    contact(drawing, drawing.top, drain, middle)
+    label(drawing, drain, middle, "vss")
     return drawing
 
 

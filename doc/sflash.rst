@@ -1,0 +1,257 @@
+.. ------------------------------------------------------------------
+.. sflash.rst    stochastic flash comparator bank, datasheet
+.. ------------------------------------------------------------------
+
+=======================
+Stochastic flash bank
+=======================
+
+1. Design
+=========
+
+sflash_bank holds 31 identical StrongARM comparator units in one row,
+all one cell in one orientation, with one dummy unit at each end. The
+units share vin and vref, and the spread of their offsets sets the
+reference levels of the stochastic flash, so that the number of units
+at 1, n_H, follows Eq. 5 of "A Delta-Sigma ADC with Stochastic
+Quantization" (Section 2). vin and vref run as met3 trunks below the
+row with one drop per unit at the same place in every unit. clk is
+buffered once at the row centre by two inverters and runs as a met3
+trunk. The dummies take vref on both inputs and have clk on vss. A p+
+ring on vss and an n+ ring on vdd enclose the row.
+
+The ports of the bank are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - in
+     - 100 MHz clock, the units evaluate while it is high
+   * - vin
+     - in
+     - common input
+   * - vref
+     - in
+     - common reference, 0.9 V
+   * - hit[30:0]
+     - out
+     - unit decisions, held while clk is low
+   * - vdd, vss
+     - supply
+     - 1.8 V nominal
+
+The unit is 10.80 um by 13.06 um, and the bank is clean in DRC, LVS with
+sizes and extraction. The bank's area is given with the other figures in
+section 4.
+
+2. Offset ramp
+==============
+
+The bank_ramp bench steps vin once per clock cycle through vref ±130 mV,
+in steps of 8 mV within 60 mV of vref and 14 mV beyond (26 samples).
+vin moves 1 ns into each cycle, while the units are in reset, and each
+decision is paired with the vin applied before the rising edge that
+started it. Every hit carries 15 fF, which stands for the routed hit
+wire and the logic's input.
+
+The trip point of a unit is the midpoint between its last sample at 0
+and the first sample of its final run of 1s, and its offset is the trip
+point less vref. A unit that is 1 at the first sample or 0 at the last
+is censored at that end of the window and counted in censored_units.
+sigma_mv is the sample deviation of the 31 offsets and mean_offset_mv
+their mean. fit_sigma_mv comes from a likelihood fit of Eq. 5 to n_H
+against vin alone, read on the same grid, and fit_sigma_error_pct
+compares it with sigma_mv. threshold_error_sigma is the worst distance,
+in fitted sigmas, between the input at which n_H first reaches n_th and
+Eq. 7, over n_th from 6 to 26.
+
+A Monte Carlo sample ramps upwards only, so every trip point follows a
+decision of 0. The nominal run of each corner, without mismatch, also
+ramps back down on the same grid and then adds ten cycles in which vin
+alternates 50 mV above and below vref, so that every hit toggles in
+every cycle. power_uw is the bank's vdd power over those ten cycles,
+clock buffer included. The samples step 100 ps and the nominal runs
+50 ps, as settled by the convergence run in section 5.2 of the design
+review.
+
+3. Transfer and offset spread
+=============================
+
+The figures below are drawn by ``python -m sugra.report`` from the
+sample runs of bank_ramp at tt in ``signoff run signoff/sflash.toml`` on
+this checkout, and are committed with it. The first shows n_H of one
+bank (sample 1) against vin with the fitted Eq. 5.
+
+.. image:: figures/sflash_transfer.png
+
+The second gives the offsets of the 930 units of the 30 banks at tt,
+one bar for each step of the ramp, against the normal of their mean and
+deviation (-0.58 mV and 15.39 mV).
+
+.. image:: figures/sflash_offsets.png
+
+Over the 30 banks at tt, the bank sigma ranges from 12.86 mV to
+17.39 mV and the bank mean from -4.13 mV to +3.87 mV, so single banks
+leave the ±3 mV of mean_offset while the mean over 30 banks holds it,
+as the specification's rows are written.
+
+4. Specification
+================
+
+The table gives the figures of the extracted bank from
+``signoff run signoff/sflash.toml`` on this checkout. The rows with
+samples hold the mean over 30 banks at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 14 14 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Verdict
+   * - offset_sigma (mV)
+     - 10 to 25
+     - 15.41
+     - 17.71
+     - 14.08
+     - met
+   * - mean_offset (mV)
+     - -3 to 3
+     - -0.59
+     - -0.47
+     - -0.64
+     - met
+   * - fit_recovery (%)
+     - -6 to 6
+     - -0.03
+     - 0.00
+     - -0.05
+     - met
+   * - power (µW)
+     - 600
+     - 597.4
+     - 476.2
+     - 702.5
+     - missed
+   * - area (µm²)
+     - 10,000
+     - 8882.6
+     -
+     -
+     - met
+   * - threshold_accuracy (sigma), stretch
+     - 0.2
+     - 0.43
+     - 0.40
+     - 0.45
+     - missed
+
+The power row is missed at ff_cold and stands in signoff/pending. One
+ngspice run of the extracted unit alone at tt, with hit toggling into
+15 fF, drew 83.9 fC from vdd per cycle, and the estimate of section 5
+gives the clock trunk and buffer 138.7 µW of the bank's total. Both must
+fall in the redrawn unit. threshold_accuracy is out of reach bank by bank, because the n_th-th
+of 31 offsets scatters about its expected value by about 0.2 sigma near
+the centre.
+
+5. Power estimate
+=================
+
+sugra.analysis.power estimates the bank's power as C V^2 f from the
+extracted netlist, with each node's wiring capacitance, its gate and
+junction capacitance from the kit's tt device constants at zero bias,
+and an activity for each node kind. The nominal bank_ramp run prints the
+estimate and the ratio of the simulated power to it, and the own row
+power_agreement holds that ratio between 0.7 and 1.4 at tt. The run
+gave 568.5 µW against 597.4 µW, a ratio of 1.05.
+
+6. Unit rows
+============
+
+The unit's own rows are measured on the extracted unit alone. The
+table gives the figures of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 14 14 14 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Verdict
+   * - unit_offset (mV)
+     - -1 to 1
+     - -0.81
+     - -0.85
+     - -0.71
+     - met
+   * - unit_memory (mV)
+     - 1
+     - 0
+     - 0
+     - 0
+     - met
+   * - unit_sigma (mV), 30 samples
+     - 10 to 25
+     - 16.71
+     - 18.16
+     - 15.92
+     - met
+   * - unit_decision (ns)
+     - 3.5
+     - 4.41
+     - 6.64
+     - 3.29
+     - missed
+   * - cm_low, cm_high (V)
+     - 0.9
+     - empty
+     - empty
+     - 0.9 to 1.4
+     - missed
+
+7. Faults
+=========
+
+Each fault below is a patch in tests/faults/ that signoff plants in a
+copy of the project. The CI catches run on every landing, and the
+release catches run under ``make release``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Fault
+     - Patch
+     - Catch in CI
+     - Catch at release
+   * - wide_input_pair
+     - input pair 3.0 um wide in sizes.toml and the unit schematic
+     - unit_sigma, 8.56 mV at tt
+     - offset_sigma
+   * - latch_stub
+     - a met5 plate on outp over a met4 plate on vss, +9.69 fF on outp
+     - unit_offset, -56.4 mV at tt
+     - mean_offset
+   * - bank_ring_ptap_cut
+     - the bank's p+ ring without its right side
+     - make check-layout
+     - the same
+   * - bank_ring_ntap_cut
+     - the bank's n+ ring without its right side
+     - make check-layout
+     - the same
+
+The release catches have not been run yet. Under latch_stub the unit
+offsets centre near -56 mV, so the ±130 mV window of the ramp still
+holds them with about 3.8 sigma to spare on the low side.

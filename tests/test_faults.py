@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------
+# test_faults.py    planted fault patches apply and stay in bounds
+# ------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from sugra import ROOT
+from sugra.primitives.strongarm import EDGE, Unit, load_sizes
+
+FAULTS = ROOT / "tests" / "faults"
+PATCHES = sorted(FAULTS.glob("*.patch"))
+
+MET4 = (71, 20)
+MET5 = (72, 20)
+MET4_WIDE_SPACE = 0.4   # met4.5a, beside metal wider than 3 um
+MET5_SPACE      = 1.6   # m5.2
+
+
+def dry_run(patch, folder=ROOT):
+    return subprocess.run(["patch", "-p1", "--dry-run", "--quiet", "-i", str(patch)],
+                          cwd=folder, capture_output=True, text=True)
+
+
+def patched_copy(folder, fault, trees):
+    copy = folder / "copy"
+    for tree in trees:
+        shutil.copytree(ROOT / tree, copy / tree, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULTS / fault)],
+                   cwd=copy, check=True)
+    return copy
+
+
+def schematic_widths(path):
+    text = path.read_text()
+    return {name: float(w) for name, w in re.findall(r"name=(M\d+)\nW=([\d.]+)\n", text)}
+
+
+def extent(path, layer):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*layer)
+    if index is None:
+        return None
+    region = db.Region(layout.top_cell().begin_shapes_rec(index))
+    if region.is_empty():
+        return None
+    box = region.bbox()
+    return box.left / 1000, box.right / 1000
+
+
+@pytest.fixture(scope="module")
+def device_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices")
+
+
+# ------------------------------------------------------------------
+# Every patch
+# ------------------------------------------------------------------
+
+def test_there_are_patches():
+    names = {patch.stem for patch in PATCHES}
+    assert {"wide_input_pair", "latch_stub"} <= names
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.stem)
+def test_first_line_names_a_deliberate_bug(patch):
+    first = patch.read_text().splitlines()[0]
+    assert "deliberate test bug" in first.lower()
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.stem)
+def test_patch_applies_to_the_tree(patch):
+    run = dry_run(patch)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_garbled_patch_does_not_apply(tmp_path):
+    text = (FAULTS / "latch_stub.patch").read_text()
+    garbled = tmp_path / "garbled.patch"
+    garbled.write_text(text.replace("self.pins[\"vss\"]", "self.pins[\"vdd\"]", 1))
+    assert dry_run(garbled).returncode != 0
+
+
+def test_missing_patch_does_not_apply(tmp_path):
+    assert dry_run(tmp_path / "absent.patch").returncode != 0
+
+
+# ------------------------------------------------------------------
+# wide_input_pair
+# ------------------------------------------------------------------
+
+def test_wide_pair_is_four_times_wider_in_sizes_and_schematic(tmp_path):
+    copy = patched_copy(tmp_path, "wide_input_pair.patch", ("designs", "xschem"))
+    before = load_sizes()["input_pair"]["w"]
+    with open(copy / "designs" / "sflash" / "sizes.toml", "rb") as handle:
+        after = tomllib.load(handle)["input_pair"]["w"]
+    assert after == pytest.approx(4 * before)
+
+    widths = schematic_widths(copy / "xschem" / "sflash_unit.sch")
+    original = schematic_widths(ROOT / "xschem" / "sflash_unit.sch")
+    for name in ("M1", "M2"):
+        assert widths[name] == pytest.approx(after)
+        assert original[name] == pytest.approx(before)
+    others = {name: w for name, w in widths.items() if name not in ("M1", "M2")}
+    assert others == {name: original[name] for name in others}
+
+
+def test_wide_pair_is_drawn(tmp_path, device_folder):
+    copy = patched_copy(tmp_path, "wide_input_pair.patch", ("designs", "xschem"))
+    sizes = load_sizes(copy / "designs" / "sflash" / "sizes.toml")
+    unit = Unit(sizes, out=device_folder)
+    unit.draw()
+    for name in ("M1", "M2"):
+        x1, y1, x2, y2 = unit.placed[name].diff
+        assert y2 - y1 == pytest.approx(sizes["input_pair"]["w"], abs=0.006)
+
+
+# ------------------------------------------------------------------
+# latch_stub
+# ------------------------------------------------------------------
+# The bank places units at a pitch of 2 EDGE, so each plate must keep
+# half its layer's spacing from the unit's edge.
+
+@pytest.fixture(scope="module")
+def stub_gds(tmp_path_factory, device_folder):
+    folder = tmp_path_factory.mktemp("stub")
+    copy = patched_copy(folder, "latch_stub.patch", ("sugra", "designs"))
+    path = folder / "sflash_unit.gds"
+    script = ("import sys\n"
+              "from sugra.sflash import unit\n"
+              "unit.build(path=sys.argv[2], out=sys.argv[1])\n")
+    subprocess.run([sys.executable, "-c", script, str(device_folder), str(path)], cwd=copy,
+                   env={**os.environ, "PYTHONPATH": str(copy)}, check=True)
+    return path
+
+
+@pytest.fixture(scope="module")
+def clean_gds(tmp_path_factory, device_folder):
+    from sugra.sflash import unit
+    path, _ = unit.build(path=tmp_path_factory.mktemp("clean") / "sflash_unit.gds",
+                         out=device_folder)
+    return path
+
+
+def test_clean_unit_has_no_met4_or_met5(clean_gds):
+    assert extent(clean_gds, MET4) is None
+    assert extent(clean_gds, MET5) is None
+
+
+@pytest.mark.parametrize("layer,space", [(MET4, MET4_WIDE_SPACE), (MET5, MET5_SPACE)],
+                         ids=["met4", "met5"])
+def test_stub_stays_within_the_pitch(stub_gds, layer, space):
+    left, right = extent(stub_gds, layer)
+    assert -EDGE + space / 2 <= left
+    assert right <= EDGE - space / 2

@@ -11,6 +11,7 @@ On a fresh machine, two commands are used from the repository root.
 | `make`      | every layout and netlist is built from source           |
 | `make test` | the tests are run, followed by sign-off of every block  |
 | `make sizes`| the input pair is sized again from the kit's mismatch, with a 200-sample Monte Carlo of the unit (about 20 minutes on four cores) |
+| `make release` | sign-off with the release bars and the faults marked for release, outside CI |
 
 The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
 
@@ -35,7 +36,7 @@ Every Python package named in the specification is served from PyPI (numpy, scip
 
 ## 3 Sign-off
 
-Each block is judged by `signoff` against its configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that are listed in `signoff/pending`, and those items are still open.
+Each block is judged by `signoff`, a tool the project needs, against its configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items that are listed in `signoff/pending`, and those items are still open.
 
 ## 4 Repository layout
 
@@ -49,6 +50,6 @@ The repository is organized as shown below.
 | `benches/`  | ngspice testbenches                                        |
 | `signoff/`  | sign-off configurations, limits and the pending list       |
 | `tests/`    | pytest tests, their fixtures and fault cases               |
-| `doc/`      | datasheets                                                 |
+| `doc/`      | datasheets, with figures drawn by `python -m sugra.report` from a sign-off run |
 
 Build output is written to `build/`, which is not kept in git.
