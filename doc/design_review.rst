@@ -282,7 +282,7 @@ mismatch a second instance would be a different unit. The bracket is
 ±100 mV, so that the same bench gives the offset of a Monte Carlo sample
 to the row unit_sigma, and hit carries 15 fF. The trip points of the
 present layout, with the input pair of W = 0.75 um, from
-``signoff run signoff/sflash.toml`` on this checkout, are given below.
+``signoff run signoff/sflash.toml`` in the CI run of commit ba10bf1, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ present layout, with the input pair of W = 0.75 um, from
 benches/cm_range.sp takes the unit's trip point and its decision time in
 both directions at vref from 0.5 V to 1.4 V, with 15 fF on hit, and adds
 the late-decision bound tau ln(10^6) to the slower direction. The run of
-``signoff run signoff/sflash.toml`` on this checkout, with the input
+``signoff run signoff/sflash.toml`` in the CI run of commit ba10bf1, with the input
 pair of W = 0.75 um, gave the times below at vref = 0.9 V.
 
 .. list-table::
@@ -412,6 +412,79 @@ covers each.
        own tests, and the two met rows stay off the pending list.
      - ``make release``; tests/test_ramp.py on censored units
      - built; the bank catches have not been run yet
+
+4.1 Review of the bench changes
+-------------------------------
+
+The bank_ramp and unit benches depart from the plan in five places: the
+samples step 100 ps and the nominal runs 50 ps, unit_trip steps at most
+50 ps, the .noise deck of unit_noise runs on the sparse solver, the fit
+of Eq. 5 is the likelihood of section 5.1, and the own row
+power_agreement compares power_uw with its estimate. One reviewer, given
+the requirements and these changes only, hunted for faults that it
+could show with a failing case. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - fit_recovery cannot fail. The 90 sample runs read
+       fit_sigma_error_pct between -0.08% and +0.07%, and 30 synthetic
+       banks each of uniform, bimodal, Laplace and skewed spreads read
+       -0.03% to -0.08%, all inside ±6%. The likelihood fit matches the
+       variance of the n_H histogram, which is the bank's own. A product
+       of binomials at each vin, the plan's wording, gave -2.6% and
+       -3.9% for the uniform and bimodal banks, also inside.
+     - high
+     - Not fixed. The row's figure must come from a fit that weighs the
+       curve, which section 10.1 of the plan rules out, so the plan
+       must change first. Least squares read on the grid gave +2.25% on
+       Gaussian banks and +9.6% and +15.4% on uniform and bimodal ones.
+     - test_fit_recovery_sees_a_spread_that_is_not_gaussian, a listed
+       miss on 30 uniform and 30 bimodal banks
+   * - 14
+     - power_uw was taken whatever the hits did. With the power cycles'
+       levels shifted by +55.6 mV, as a unit at -56.4 mV (latch_stub)
+       sees them, every hit stayed at 1 and the run read 415.5 µW, a
+       ratio of 0.73 that passed power_agreement.
+     - low
+     - The deck also reads every power cycle's decisions, the driver
+       prints power_units_toggling, and power_uw is left out unless all
+       31 hits follow vin in every power cycle.
+     - test_power_cycles_count_the_hits_that_toggle, and the real
+       nominal run in tests/cases
+   * - 15
+     - A band of 0.7 to 1.4 on power_agreement passed the clock trunk's
+       term, the largest at 134.2 µW, dropped from the estimate (1.38),
+       doubled (0.85) or missing from the simulated power (0.82).
+     - medium
+     - The band is 0.9 to 1.2. The three corners read 1.05 to 1.06.
+     - the power_agreement row at tt
+   * - 16
+     - benches/bank_step.py runs plain ngspice, while signoff's runs
+       start from its own set-up with ngbehavior=hsa, so the study's
+       mismatch seed 1 is not sign-off sample 1 (the same unit_trip
+       deck gave 7.84 mV and 9.50 mV).
+     - low
+     - Said in section 5.2. The study needs some fixed mismatch sample,
+       not a particular one, and its nominal runs match signoff's.
+     - section 5.2
+
+The reviewer found nothing in four further probes. All 93 unit_trip
+runs at 50 ps kept their trip points within one halving (0.049 mV) of
+the 10 ps runs, and unit_sigma within 0.012 mV. The latch_stub offsets
+read -56.37, -60.28 and -50.56 mV. .option sparse applies to the .noise
+analysis and leaves the trip point unchanged. A bank with one or two
+censored units fails offset_sigma. On the unit deck as a stand-in for
+the bank, the step from 50 ps to 100 ps moved single trip points by up
+to 0.15 mV at tt, 0.10 mV at ss_hot and 0.20 mV at ff_cold, the last at
+the 0.2 mV bound, and the sigma by at most 0.015 mV.
 
 5. Repairs to the ramp bench
 ============================
@@ -562,7 +635,8 @@ solver 274.3 s for the whole run.
 
 The time step was settled by benches/bank_step.py on the extracted
 bank. The trip points of eight units (0, 1, 7, 14, 15, 16, 23 and 30)
-at tt, mismatch seed 1, were found by bisection to 0.03 mV, each trial
+at tt, for one fixed mismatch sample of plain ngspice (seed 1, which is
+not sign-off sample 1), were found by bisection to 0.03 mV, each trial
 after a preset decision of 0, and the nominal run gave the power. The
 figures are given below against the 50 ps run.
 
@@ -596,7 +670,7 @@ held 0.09 mV between 100 ps and 50 ps.
 5.3 Bank figures
 ----------------
 
-The run of ``signoff run signoff/sflash.toml`` on this checkout gave the
+The CI run of commit ba10bf1 (``signoff run signoff/sflash.toml``) gave the
 figures below for the extracted bank. The rows with samples hold the
 mean over 30 banks at each corner.
 
@@ -637,6 +711,47 @@ the extracted node capacitances (C V^2 f with the kit's zero-bias device
 constants) is 568.5 µW at tt, 0.95 of the simulated figure, of which the
 clock trunk and buffer take 138.7 µW, the hit loads 75.3 µW and the
 units the rest.
+
+5.4 CI time
+-----------
+
+The bank_ramp runs on the extracted bank were timed in the CI run of
+commit ba10bf1. A sample run of 26 cycles at 100 ps took 132 s to 146 s
+on one core with eight runs at once, and a nominal run of 61 cycles at
+50 ps took 389 s to 411 s. The same run of .ci/run, on a fresh clone
+with an empty HOME, printed the stage times below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Stage
+     - Time (s)
+   * - install
+     - 8
+   * - pytest (455 tests)
+     - 160
+   * - check-layout
+     - 4
+   * - signoff primitives
+     - 38
+   * - signoff sflash, drc, lvs and pex
+     - 49
+   * - signoff sflash, spec
+     - 1986
+   * - signoff sflash, faults
+     - 414
+   * - make test, whole
+     - 2676
+
+The whole run took 44.7 minutes. The cost was cut in three places, each
+with the figures of section 5.2 or 4.1 held. KLU took 13% off a nominal
+bank run. The samples ramp up only, 26 cycles against 61. unit_trip's
+largest step of 50 ps, against 10 ps, took a run from about 14 s to
+about 4.5 s, which matters most in the wide_input_pair fault, because
+signoff plants each fault on one core (90 runs in 409 s). The nominal
+runs at 50 ps cost about 1.6 times a run at 100 ps, which the three
+nominal runs absorb in parallel with the samples.
 
 6. Runs
 =======

@@ -75,7 +75,8 @@ decision of 0. The nominal run of each corner, without mismatch, also
 ramps back down on the same grid and then adds ten cycles in which vin
 alternates 50 mV above and below vref, so that every hit toggles in
 every cycle. power_uw is the bank's vdd power over those ten cycles,
-clock buffer included. The samples step 100 ps and the nominal runs
+clock buffer included, and it is left out unless all 31 hits follow vin
+in every one of them. The samples step 100 ps and the nominal runs
 50 ps, as settled by the convergence run in section 5.2 of the design
 review.
 
@@ -83,8 +84,8 @@ review.
 =============================
 
 The figures below are drawn by ``python -m sugra.report`` from the
-sample runs of bank_ramp at tt in ``signoff run signoff/sflash.toml`` on
-this checkout, and are committed with it. The first shows n_H of one
+sample runs of bank_ramp at tt in the CI run of commit ba10bf1
+(``signoff run signoff/sflash.toml``), and are committed with it. The first shows n_H of one
 bank (sample 1) against vin with the fitted Eq. 5.
 
 .. image:: figures/sflash_transfer.png
@@ -104,7 +105,7 @@ as the specification's rows are written.
 ================
 
 The table gives the figures of the extracted bank from
-``signoff run signoff/sflash.toml`` on this checkout. The rows with
+``signoff run signoff/sflash.toml`` in the CI run of commit ba10bf1. The rows with
 samples hold the mean over 30 banks at each corner.
 
 .. list-table::
@@ -162,6 +163,12 @@ fall in the redrawn unit. threshold_accuracy is out of reach bank by bank, becau
 of 31 offsets scatters about its expected value by about 0.2 sigma near
 the centre.
 
+Note that fit_recovery is met by construction. The likelihood fit of
+Eq. 5 matches the variance of the n_H histogram, which on a bank whose
+units each change once is the bank's own, so the row also passes banks
+with a uniform or bimodal spread (Design review, section 4.1,
+finding 13).
+
 5. Power estimate
 =================
 
@@ -170,7 +177,7 @@ extracted netlist, with each node's wiring capacitance, its gate and
 junction capacitance from the kit's tt device constants at zero bias,
 and an activity for each node kind. The nominal bank_ramp run prints the
 estimate and the ratio of the simulated power to it, and the own row
-power_agreement holds that ratio between 0.7 and 1.4 at tt. The run
+power_agreement holds that ratio between 0.9 and 1.2 at tt. The run
 gave 568.5 µW against 597.4 µW, a ratio of 1.05.
 
 6. Unit rows
@@ -207,6 +214,12 @@ table gives the figures of the same run.
      - 18.16
      - 15.92
      - met
+   * - noise (mV)
+     - 4
+     - 0.75
+     - 0.76
+     - 0.59
+     - met
    * - unit_decision (ns)
      - 3.5
      - 4.41
@@ -237,11 +250,11 @@ release catches run under ``make release``.
      - Catch at release
    * - wide_input_pair
      - input pair 3.0 um wide in sizes.toml and the unit schematic
-     - unit_sigma, 8.56 mV at tt
+     - unit_sigma, 8.09 mV at tt, 11.04 mV at ss_hot, 6.43 mV at ff_cold
      - offset_sigma
    * - latch_stub
      - a met5 plate on outp over a met4 plate on vss, +9.69 fF on outp
-     - unit_offset, -56.4 mV at tt
+     - unit_offset, -56.37 mV at tt
      - mean_offset
    * - bank_ring_ptap_cut
      - the bank's p+ ring without its right side
@@ -252,6 +265,17 @@ release catches run under ``make release``.
      - make check-layout
      - the same
 
-The release catches have not been run yet. Under latch_stub the unit
-offsets centre near -56 mV, so the ±130 mV window of the ramp still
-holds them with about 3.8 sigma to spare on the low side.
+The CI figures are those of the fault runs in the same sign-off. The
+release catches have not been run by signoff. signoff plants each fault
+on one core, so the two catches take 180 bank runs in a row, an estimated six
+hours at about 120 s a run on this machine.
+
+As a probe short of the release catches, eight samples at tt of each
+patched and extracted bank
+were run through the bank_ramp driver, with the headers of sign-off
+samples 1 to 8 but outside signoff's own set-up, so the draws are not
+those of the sign-off samples. Under latch_stub mean_offset_mv read
+-57.0 mV to -62.6 mV and no unit was censored, so the ±130 mV window
+holds the shifted units. Under wide_input_pair sigma_mv read 7.66 mV to
+10.92 mV, 9.40 mV on average, so the release catch on offset_sigma at tt
+is expected with a margin of about 0.6 mV.

@@ -50,6 +50,17 @@ def offsets(ramps):
 # Figures
 # ------------------------------------------------------------------
 
+def save(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def transfer(item, path, title):
     counts = np.count_nonzero(item.up_hits, axis=1)
     result = ramp.fit(item.up_vin, counts, item.units, VREF)
@@ -63,14 +74,7 @@ def transfer(item, path, title):
     axes.plot(vin, counts, "o", markersize=3.5, color="black", label="n_H, extracted bank")
     axes.plot(fine, curve, color="tab:blue",
               label=f"Eq. 5, sigma {result.sigma * 1e3:.2f} mV, centre {result.centre * 1e3:+.2f} mV")
-    axes.set_xlabel("vin - vref (mV)")
-    axes.set_ylabel("n_H")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    save(figure, axes, "vin - vref (mV)", "n_H", title, path)
     return result
 
 
@@ -88,14 +92,7 @@ def histogram(values, edges, path, title):
     density = len(values) * np.exp(-0.5 * ((fine - mean) / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi))
     axes.plot(fine, density, color="tab:blue",
               label=f"normal, mean {mean:+.2f} mV, sigma {sigma:.2f} mV")
-    axes.set_xlabel("offset (mV)")
-    axes.set_ylabel("units per mV")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    save(figure, axes, "offset (mV)", "units per mV", title, path)
     return mean, sigma
 
 

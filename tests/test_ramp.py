@@ -426,6 +426,26 @@ def test_fit_is_unbiased_on_its_grid(tmp_path, case, grid):
     assert abs(np.mean(errors)) < 1.5
 
 
+# Banks whose spread is not Gaussian, both at about 15 mV. Eq. 5 does
+# not hold for them, so fit_recovery should leave +-6%. The likelihood
+# fit matches the variance of the n_H histogram, which is the bank's
+# own, so it reads near 0 (Design review, section 4.1, finding 13).
+SPREADS = {
+    "uniform": lambda rng: rng.uniform(-0.026, 0.026, banks.UNITS),
+    "bimodal": lambda rng: rng.choice([-0.014, 0.014], banks.UNITS)
+                           + rng.uniform(-0.0025, 0.0025, banks.UNITS),
+}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: fit_recovery does not see a non-Gaussian "
+                                       "spread (Design review, section 4.1, finding 13)")
+@pytest.mark.parametrize("spread", SPREADS)
+def test_fit_recovery_sees_a_spread_that_is_not_gaussian(tmp_path, spread):
+    errors = [measure(tmp_path, SPREADS[spread](np.random.default_rng(seed)))[0]["fit_sigma_error_pct"]
+              for seed in range(500, 530)]
+    assert abs(np.mean(errors)) > 6
+
+
 @pytest.fixture(scope="module")
 def short_form_fits(tmp_path_factory):
     folder = tmp_path_factory.mktemp("fits")

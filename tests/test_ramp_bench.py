@@ -80,7 +80,7 @@ def test_deck_takes_the_includes_after_its_title():
 
 def test_nominal_deck_measures_power_over_the_ten_toggling_cycles():
     values = parameters(bench.deck(bench.plan(), []))
-    assert values["samples"] == 51
+    assert values["samples"] == 61
     assert values["power_from"] == pytest.approx(51 * bench.PERIOD + bench.POWER_SHIFT)
     assert values["power_to"] - values["power_from"] == pytest.approx(10 * bench.PERIOD)
     assert values["tstop"] >= values["power_to"]
@@ -106,10 +106,9 @@ def write(path, rows):
 
 
 def rows_of(cycles, offsets, shift=0):
-    samples = [value for kind, value in cycles if kind != "power"]
     rows = []
-    for k, vin in enumerate(samples):
-        read = samples[min(k + shift, len(samples) - 1)]
+    for k, (_, vin) in enumerate(cycles):
+        read = cycles[min(k + shift, len(cycles) - 1)][1]
         hits = ["1.8" if vin > bench.VREF + offset else "0" for offset in offsets]
         rows.append(" ".join([str(k), f"{read:.6f}", *hits]))
     return rows
@@ -158,6 +157,32 @@ def test_garbled_or_missing_table_fails(tmp_path):
         bench.table(path, cycles)
 
 
+@pytest.mark.parametrize("stuck", [0, 30])
+def test_power_cycles_count_the_hits_that_toggle(tmp_path, stuck):
+    cycles = bench.plan()
+    path = tmp_path / "bank_ramp.txt"
+    rows = rows_of(cycles, np.zeros(bench.UNITS))
+    write(path, rows)
+    assert bench.followers(path, cycles, 1.8) == bench.UNITS
+
+    # one unit whose hit stays at 1 through the power cycles
+    first = len(cycles) - bench.POWER_CYCLES
+    for k in range(first, len(cycles)):
+        fields = rows[k].split()
+        fields[2 + stuck] = "1.8"
+        rows[k] = " ".join(fields)
+    write(path, rows)
+    assert bench.followers(path, cycles, 1.8) == bench.UNITS - 1
+
+
+def test_power_cycles_missing_fail(tmp_path):
+    cycles = bench.plan(nominal=False)
+    path = tmp_path / "bank_ramp.txt"
+    write(path, rows_of(cycles, np.zeros(bench.UNITS)))
+    with pytest.raises(bench.BenchError, match="no power cycle"):
+        bench.followers(path, cycles, 1.8)
+
+
 # ------------------------------------------------------------------
 # Real runs
 # ------------------------------------------------------------------
@@ -175,9 +200,11 @@ def test_real_sample_run_pairs_each_hit_with_its_own_vin():
 
 def test_real_nominal_run_trips_every_unit_at_one_sample():
     cycles = bench.plan()
-    text = bench.table(CASES / "bank_ramp_tt_nominal.txt", cycles)
+    path = CASES / "bank_ramp_tt_nominal.txt"
+    text = bench.table(path, cycles)
     figures = dict(ramp.figures(ramp.parse(text, 1.8), bench.VREF)[0])
     assert figures["sigma_mv"] == 0
     assert figures["censored_units"] == 0
     assert abs(figures["mean_offset_mv"]) <= 4.0
     assert "fit_sigma_mv" not in figures
+    assert bench.followers(path, cycles, 1.8) == bench.UNITS

@@ -141,9 +141,8 @@ class Scope:
 # Devices
 # ------------------------------------------------------------------
 
-def finger(kind, w, l, kit, pdk_root):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    models = library(root / kit / LIBRARY)
+def card(models, kind):
+    """Lines, parameters and the one transistor line of a device's subcircuit."""
     name = f"sky130_fd_pr__{kind}"
     if name not in models.subckts:
         raise MismatchError(f"the models hold no {name}")
@@ -153,12 +152,18 @@ def finger(kind, w, l, kit, pdk_root):
     for line in lines:
         if line.lower().startswith((".subckt", ".param")):
             params.update(assignments(line))
-    params.update(l=repr(float(l)), w=repr(float(w)), nf="1.0", mult="1.0")
-
     transistors = [line for line in lines if line[0].lower() == "m"]
     if len(transistors) != 1:
         raise MismatchError(f"{name} holds {len(transistors)} transistors, not one")
-    model = transistors[0].split()[5].lower()
+    return lines, params, transistors[0]
+
+
+def finger(kind, w, l, kit, pdk_root):
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = library(root / kit / LIBRARY)
+    lines, params, transistor = card(models, kind)
+    params.update(l=repr(float(l)), w=repr(float(w)), nf="1.0", mult="1.0")
+    model = transistor.split()[5].lower()
 
     # Bins as ngspice picks them, lower edge in and upper edge out
     bins = [assignments(line) for line in lines
@@ -168,7 +173,7 @@ def finger(kind, w, l, kit, pdk_root):
     if not any(inside(edges["lmin"], l * models.scale, edges["lmax"])
                and inside(edges["wmin"], w * models.scale, edges["wmax"]) for edges in bins):
         raise MismatchError(f"no {model} bin holds a finger of w = {w:g} and l = {l:g}")
-    return params, assignments(transistors[0])
+    return params, assignments(transistor)
 
 
 def threshold_sigma(kind, w, l, nf=1, kit="sky130A", pdk_root=None):

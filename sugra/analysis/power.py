@@ -119,23 +119,13 @@ def models(path):
 def constants(kind, kit="sky130A", pdk_root=None):
     """Zero-bias capacitance constants of one device kind at tt."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    name = f"sky130_fd_pr__{kind}"
     try:
         library = models(root / kit / LIBRARY)
+        lines, params, transistor = mismatch.card(library, kind)
     except MismatchError as error:
         raise PowerError(str(error)) from None
-    name = f"sky130_fd_pr__{kind}"
-    if name not in library.subckts:
-        raise PowerError(f"the models hold no {name}")
-    lines = library.subckts[name]
-
-    params = dict(library.params)
-    for line in lines:
-        if line.lower().startswith((".subckt", ".param")):
-            params.update(mismatch.assignments(line))
-    transistors = [line for line in lines if line[0].lower() == "m"]
-    if len(transistors) != 1:
-        raise PowerError(f"{name} holds {len(transistors)} transistors, not one")
-    model = transistors[0].split()[5].lower()
+    model = transistor.split()[5].lower()
     bins = [mismatch.assignments(line) for line in lines
             if line.split()[0].lower() == ".model"
             and line.split()[1].lower().startswith(model + ".")]

@@ -82,11 +82,10 @@ def pwl(cycles):
 
 def deck(cycles, includes, tstep=TSTEP):
     text = DECK.read_text().splitlines()
-    samples = sum(1 for kind, _ in cycles if kind != "power")
     power = [k for k, (kind, _) in enumerate(cycles) if kind == "power"]
     window = (power[0] * PERIOD + POWER_SHIFT, (power[-1] + 1) * PERIOD + POWER_SHIFT) \
         if power else (0.0, 0.0)
-    parameters = [f".csparam samples = {samples}",
+    parameters = [f".csparam samples = {len(cycles)}",
                   f".csparam tstep = {tstep:.4e}",
                   f".csparam tstop = {(len(cycles) + 1) * PERIOD:.4e}",
                   f".csparam power_from = {window[0]:.4e}",
@@ -95,8 +94,8 @@ def deck(cycles, includes, tstep=TSTEP):
     return "\n".join([text[0], *includes, *parameters, body]) + "\n"
 
 
-def table(path, cycles):
-    """The deck's lines as the ramp table, one direction a block.
+def evaluations(path, cycles):
+    """(kind, fields) of every cycle the deck wrote.
 
     Each line's vin must be the planned vin of its own cycle, which
     catches a vin read after the input has moved on.
@@ -106,10 +105,9 @@ def table(path, cycles):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0][:2] != ["cycle", "vin"]:
         raise BenchError(f"{path.name} has no header")
-    samples = [(kind, vin) for kind, vin in cycles if kind != "power"]
-    if len(lines) - 1 != len(samples):
-        raise BenchError(f"{path.name} has {len(lines) - 1} samples, the plan has {len(samples)}")
-    rows = ["direction vin " + " ".join(f"hit{k}" for k in range(UNITS))]
+    if len(lines) - 1 != len(cycles):
+        raise BenchError(f"{path.name} has {len(lines) - 1} samples, the plan has {len(cycles)}")
+    rows = []
     for k, fields in enumerate(lines[1:]):
         if len(fields) != UNITS + 2:
             raise BenchError(f"{path.name}: a line has {len(fields)} columns: {' '.join(fields)}")
@@ -118,12 +116,33 @@ def table(path, cycles):
         except ValueError:
             raise BenchError(f"{path.name}: line {k + 2} does not start with a cycle "
                              f"and a vin: {' '.join(fields[:2])}") from None
-        kind, planned = samples[k]
+        kind, planned = cycles[k]
         if cycle != k or abs(vin - planned) > 1e-4:
             raise BenchError(f"{path.name}: sample {k} reads cycle {cycle} at vin {vin:.6f} V, "
                              f"the plan has cycle {k} at {planned:.6f} V")
-        rows.append(" ".join([kind, *fields[1:]]))
+        rows.append((kind, fields[1:]))
+    return rows
+
+
+def table(path, cycles):
+    """The deck's ramp lines as the ramp table, one direction a block."""
+    rows = ["direction vin " + " ".join(f"hit{k}" for k in range(UNITS))]
+    rows += [" ".join([kind, *fields]) for kind, fields in evaluations(path, cycles)
+             if kind != "power"]
     return "\n".join(rows) + "\n"
+
+
+def followers(path, cycles, vdd):
+    """Units whose hit follows vin in every power cycle."""
+    rows = [fields for kind, fields in evaluations(path, cycles) if kind == "power"]
+    if not rows:
+        raise BenchError(f"{path.name} holds no power cycle")
+    try:
+        values = np.array([[float(value) for value in fields] for fields in rows])
+    except ValueError:
+        raise BenchError(f"{path.name}: a power cycle's line does not parse") from None
+    above = values[:, :1] > VREF
+    return int(np.count_nonzero(np.all((values[:, 1:] > vdd / 2) == above, axis=0)))
 
 
 def hit_load():
@@ -149,6 +168,14 @@ def run(folder, includes, vdd, form="short", nominal=True, tstep=TSTEP, netlist=
     if nominal:
         if len(printed) != 1:
             raise BenchError("no power_uw line in the ngspice output")
+
+        # the row's power is that of every hit toggling, nothing less
+        following = followers(folder / "bank_ramp.txt", cycles, vdd)
+        values.append(("power_units_toggling", following))
+        if following < UNITS:
+            notes.append(f"only {following} of {UNITS} hits follow vin in every power cycle, "
+                         f"so power_uw is left out")
+            return values, notes
         values = [("power_uw", float(printed[0]))] + values
 
         # C V^2 f of the extracted node capacitances, at the tt constants
