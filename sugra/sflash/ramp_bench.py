@@ -82,9 +82,9 @@ def pwl(cycles):
 
 def deck(cycles, includes, tstep=TSTEP):
     text = DECK.read_text().splitlines()
-    power = [k for k, (kind, _) in enumerate(cycles) if kind == "power"]
-    window = (power[0] * PERIOD + POWER_SHIFT, (power[-1] + 1) * PERIOD + POWER_SHIFT) \
-        if power else (0.0, 0.0)
+    toggling = [k for k, (kind, _) in enumerate(cycles) if kind == "power"]
+    window = (toggling[0] * PERIOD + POWER_SHIFT, (toggling[-1] + 1) * PERIOD + POWER_SHIFT) \
+        if toggling else (0.0, 0.0)
     parameters = [f".csparam samples = {len(cycles)}",
                   f".csparam tstep = {tstep:.4e}",
                   f".csparam tstop = {(len(cycles) + 1) * PERIOD:.4e}",
