@@ -23,7 +23,7 @@ NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 RINGED   := pair_interdigitated pair_common_centroid mirror \
             guard_ring_ptap guard_ring_ntap sflash_bank
 
-.PHONY: all test pytest check-layout signoff release sizes clean
+.PHONY: all test pytest check-layout signoff release sizes wiring clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -107,6 +107,11 @@ release: all
 	    signoff run $$config --release || exit 1; \
 	    echo "stage release $$config: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# wiring capacitance of the latch and clock nets of the extracted unit
+wiring: build/gds/sflash_unit.gds build/netlist/sflash_unit.spice
+	signoff extract signoff/sflash.toml sflash_unit
+	$(PY) -m sugra.analysis.wiring build/extracted/sflash_unit.spice
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from sugra import tech
-from sugra.primitives.strongarm import EDGE, LINE
+from sugra.primitives.strongarm import EDGE
 from sugra.sflash import bank as bank_layout
 
 
@@ -37,25 +37,25 @@ def test_units_are_one_cell_in_one_orientation(built):
 
 
 def test_every_active_unit_has_one_drop_per_trunk(built):
-    layout, _, xs = built
+    layout, unit, xs = built
     vias = cuts(layout, tech.VIA2)
     for k, x in enumerate(xs):
         dummy = k in (0, len(xs) - 1)
         for net, y in bank_layout.TRUNK.items():
             hits = [b for b in vias
-                    if abs(b.center().x / 1000 - (x + LINE[net])) < 0.01
+                    if abs(b.center().x / 1000 - (x + unit.lines[net])) < 0.01
                     and abs(b.center().y / 1000 - y) < 0.01]
             expected = 1 if not dummy or net == "vref" else 0
             assert len(hits) == expected, (k, net)
 
 
 def test_dummies_take_vref_on_both_inputs(built):
-    layout, _, xs = built
+    layout, unit, xs = built
     vias = cuts(layout, tech.VIA2)
     y = bank_layout.TRUNK["vref"]
     for x in (xs[0], xs[-1]):
         for net in ("vin", "vref"):
-            assert any(abs(b.center().x / 1000 - (x + LINE[net])) < 0.01
+            assert any(abs(b.center().x / 1000 - (x + unit.lines[net])) < 0.01
                        and abs(b.center().y / 1000 - y) < 0.01 for b in vias), net
 
 

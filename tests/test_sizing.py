@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -12,7 +13,7 @@ import pytest
 from sugra import sizing
 from sugra.analysis.mismatch import MismatchError
 from sugra.sizing import SizingError
-from cases.kits import edit, kit_copy  # noqa: F401 (fixture)
+from cases.kits import PDK_ROOT, edit, kit_copy  # noqa: F401 (fixture)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -177,7 +178,7 @@ def test_first_width_already_under():
 
 def test_grid_starts_at_the_kit_minimum():
     # 0.42 um rounds up to 0.45 um on the grid
-    w, total = sizing.choose_width(0.0, target=0.1)
+    w, total = sizing.choose_width(0.0, target=0.1, length=0.5)
     assert w == 0.45
     assert total == pytest.approx(math.sqrt(2) * sizing.threshold_sigma("nfet_01v8", 0.45, 0.5))
 
@@ -185,6 +186,80 @@ def test_grid_starts_at_the_kit_minimum():
 def test_latch_alone_over_the_target():
     with pytest.raises(SizingError, match="no width"):
         sizing.choose_width(16e-3, lambda w: 0.0, start=0.5)
+
+
+def test_search_without_a_length():
+    with pytest.raises(SizingError, match="length"):
+        sizing.choose_width(7e-3)
+    with pytest.raises(SizingError, match="length"):
+        sizing.choose_width(7e-3, start=0.5)
+
+
+# ------------------------------------------------------------------
+# Width against the kit's Pelgrom figure
+# ------------------------------------------------------------------
+
+GLOBAL = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+
+
+def pelgrom():
+    """sw_mm_vth0 of nfet_01v8 in V um, as models_global.spice lists it."""
+    text = GLOBAL.read_text()
+    match = re.search(r"^\+\s*sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*(\S+)", text, re.MULTILINE)
+    assert match, f"no sw_mm_vth0_sky130_fd_pr__nfet_01v8 in {GLOBAL}"
+    return float(match.group(1))
+
+
+def kit_vth_sigma(w, l, a):
+    # delvto of sky130_fd_pr__nfet_01v8 at one draw, mult = 1, sizes in um
+    return (a / math.sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965)
+            * (0.001 * 56 / (w * l) + 0.999))
+
+
+def solved_width(l, latch, a):
+    # The pair takes what the latch leaves of 15 mV, and its devices
+    # 1/sqrt(2) of that each. Sigma falls with W, so bisect.
+    goal = math.sqrt(sizing.TARGET ** 2 - latch ** 2) / math.sqrt(2)
+    low, high = 0.42, 100.0
+    while high - low > 1e-9:
+        middle = (low + high) / 2
+        if kit_vth_sigma(middle, l, a) > goal:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def test_kit_pelgrom_figure():
+    assert pelgrom() == pytest.approx(3.356e-3)
+
+
+@pytest.mark.parametrize("l, latch", [(0.15, 7e-3), (0.5, 7e-3), (0.15, 11e-3)])
+def test_width_against_pelgrom(l, latch):
+    a = pelgrom()
+    exact = solved_width(l, latch, a)
+    total = lambda w: math.hypot(math.sqrt(2) * kit_vth_sigma(w, l, a), latch)
+
+    # nearer of the two grid widths either side of the exact one
+    below = round(math.floor(exact / sizing.GRID) * sizing.GRID, 2)
+    above = round(below + sizing.GRID, 2)
+    expected = min((below, above), key=lambda w: abs(total(w) - sizing.TARGET))
+
+    w, sigma = sizing.choose_width(latch, length=l)
+    assert abs(w - exact) < sizing.GRID
+    assert w == expected
+    assert sigma == pytest.approx(total(w), rel=1e-9)
+
+
+@pytest.mark.parametrize("l", [0.149, 20.2])
+def test_length_outside_every_bin(l):
+    with pytest.raises(MismatchError, match="bin"):
+        sizing.choose_width(7e-3, length=l)
+
+
+@pytest.mark.parametrize("l", [0.15, 20.19])
+def test_length_at_the_bin_edges(l):
+    assert sizing.minimum_width("nfet_01v8", l) == pytest.approx(0.42)
 
 
 # ------------------------------------------------------------------
@@ -299,18 +374,66 @@ def test_pair_width_set():
     assert units["XM3"]["w"] == 0.5
 
 
+def test_pair_length_set():
+    text = sizing.with_pair_length(sizing.with_pair_width(UNIT, 2.55), 0.15)
+    units = sizing.devices(text)
+    assert units["XM1"]["l"] == units["XM2"]["l"] == 0.15
+    assert units["XM1"]["w"] == units["XM2"]["w"] == 2.55
+    assert units["XM3"]["l"] == 0.15 and units["XM3"]["w"] == 0.5
+
+
+def test_netlist_at_the_chosen_length():
+    assert sizing.with_chosen_length(UNIT, 0.5) == UNIT
+    units = sizing.devices(sizing.with_chosen_length(UNIT, 0.15))
+    assert units["XM1"]["l"] == units["XM2"]["l"] == 0.15
+    assert units["XM1"]["w"] == 1.0
+
+    # one pair device off the length is enough to set both
+    skewed = UNIT.replace("XM2 dn2 vref tail vss sky130_fd_pr__nfet_01v8 L=0.5",
+                          "XM2 dn2 vref tail vss sky130_fd_pr__nfet_01v8 L=0.55")
+    units = sizing.devices(sizing.with_chosen_length(skewed, 0.5))
+    assert units["XM1"]["l"] == units["XM2"]["l"] == 0.5
+
+
+def test_pair_length_not_found():
+    unit = UNIT.replace("XM2 dn2 vref tail vss sky130_fd_pr__nfet_01v8 L=0.5",
+                        "XM2 dn2 vref tail vss sky130_fd_pr__nfet_01v8")
+    with pytest.raises(SizingError, match="length of XM2"):
+        sizing.with_pair_length(unit, 0.15)
+
+
 def test_netlist_without_a_latch_device():
     with pytest.raises(SizingError, match="XM7"):
         sizing.devices(UNIT.replace("XM7 ", "XM70 "))
 
 
-def test_sizes_rewritten(tmp_path):
+RESULT = {"w": 0.65, "l": 0.5, "seeds": list(range(1, 201)), "pair_mv": 14.0, "latch_mv": 4.0,
+          "calculated_mv": 14.56, "simulated_mv": 15.1, "current_factor_sigma": 0.0}
+
+
+def header(text):
+    lines = text.split("\n")[3:]
+    return " ".join(line[2:] for line in lines[:lines.index("")])
+
+
+def sizes_copy(tmp_path, pattern=None, replacement=None):
     path = tmp_path / "sizes.toml"
-    shutil.copy(sizing.SIZES, path)
+    text = sizing.SIZES.read_text()
+    if pattern:
+        text, count = re.subn(pattern, replacement, text, count=1)
+        assert count == 1
+    path.write_text(text)
+    return path
+
+
+# l of [input_pair] alone, not of the sections after it
+PAIR_L = r"(\[input_pair\][^\[]*?\nl\s*=\s*)[^\n]*"
+
+
+def test_sizes_rewritten(tmp_path):
+    path = sizes_copy(tmp_path, PAIR_L, r"\g<1>0.5")
     before = tomllib.loads(path.read_text())
-    result = {"w": 0.65, "seeds": list(range(1, 201)), "pair_mv": 14.0, "latch_mv": 4.0,
-              "calculated_mv": 14.56, "simulated_mv": 15.1, "current_factor_sigma": 0.0}
-    sizing.write_sizes(result, path)
+    sizing.write_sizes(RESULT, path)
 
     text = path.read_text()
     after = tomllib.loads(text)
@@ -318,8 +441,34 @@ def test_sizes_rewritten(tmp_path):
     before["input_pair"]["w"] = 0.65
     assert after == before
     assert text.startswith("# " + "-" * 66 + "\n# sizes.toml")
-    assert "generated by python -m sugra.sizing" in text
-    assert "14.56 mV" in text and "15.10 mV" in text and "seeds 1 to 200" in text
+    assert "generated by python -m sugra.sizing," in header(text)
+    assert "W = 0.65 um and L = 0.5 um" in header(text)
+    assert "14.56 mV" in header(text) and "15.10 mV" in header(text)
+    assert "seeds 1 to 200" in header(text)
+
+
+def test_sizes_with_a_new_length(tmp_path):
+    path = sizes_copy(tmp_path, PAIR_L, r"\g<1>0.5")
+    before = tomllib.loads(path.read_text())
+    sizing.write_sizes({**RESULT, "w": 2.55, "l": 0.15}, path,
+                       f"{sizing.COMMAND} --length 0.15")
+
+    text = path.read_text()
+    after = tomllib.loads(text)
+    before["input_pair"].update(w=2.55, l=0.15)
+    assert after == before
+    assert "generated by python -m sugra.sizing --length 0.15," in header(text)
+    assert "W = 2.55 um and L = 0.15 um" in header(text)
+
+
+# [input_pair] without its l line
+NO_PAIR_L = r"(\[input_pair\][^\[]*?)\nl\s*=[^\n]*"
+
+
+def test_sizes_without_a_length_to_write(tmp_path):
+    path = sizes_copy(tmp_path, NO_PAIR_L, r"\1")
+    with pytest.raises(SizingError, match="no l in"):
+        sizing.write_sizes(RESULT, path)
 
 
 def test_sizes_without_input_pair(tmp_path):
@@ -340,6 +489,66 @@ def test_corner_missing():
     assert sizing.corner("tt")["vdd"] == 1.8
     with pytest.raises(SizingError, match="no corner"):
         sizing.corner("slow_and_hot")
+
+
+# ------------------------------------------------------------------
+# Pair length
+# ------------------------------------------------------------------
+
+def test_length_read(tmp_path):
+    assert sizing.pair_length(sizes_copy(tmp_path, PAIR_L, r"\g<1>0.15")) == 0.15
+    assert sizing.pair_length(sizes_copy(tmp_path, PAIR_L, r"\g<1>1")) == 1.0
+
+
+def test_length_missing(tmp_path):
+    with pytest.raises(SizingError, match="no l in"):
+        sizing.pair_length(sizes_copy(tmp_path, NO_PAIR_L, r"\1"))
+
+
+@pytest.mark.parametrize("value", ['"half"', "0", "-0.5", "true", "nan"])
+def test_length_garbled(tmp_path, value):
+    with pytest.raises(SizingError, match="positive number"):
+        sizing.pair_length(sizes_copy(tmp_path, PAIR_L, rf"\g<1>{value}"))
+
+
+def test_sizes_file_unreadable(tmp_path):
+    with pytest.raises(SizingError, match="no sizes file"):
+        sizing.pair_length(tmp_path / "none.toml")
+    with pytest.raises(SizingError, match="input_pair"):
+        sizing.pair_length(sizes_copy(tmp_path, r"\[input_pair\]", "[pair]"))
+    with pytest.raises(SizingError, match="no TOML"):
+        sizing.pair_length(sizes_copy(tmp_path, r"\[input_pair\]", "[input_pair"))
+
+
+def command_inputs(tmp_path, pattern=PAIR_L, replacement=r"\g<1>0.5"):
+    sizes = sizes_copy(tmp_path, pattern, replacement)
+    netlist = tmp_path / "sflash_unit.spice"
+    netlist.write_text(UNIT)
+    return {"sizes": sizes, "netlist": netlist, "runs": tmp_path / "runs"}
+
+
+# Each case must stop before the first ngspice run, so no runs folder
+@pytest.mark.parametrize("pattern, replacement, length, error, says", [
+    (NO_PAIR_L, r"\1", None, SizingError, "no l in"),
+    (NO_PAIR_L, r"\1", 0.15, SizingError, "no l in"),
+    (PAIR_L, r"\g<1>0.1", None, MismatchError, "bin"),
+    (PAIR_L, r"\g<1>0.5", 0.149, MismatchError, "bin"),
+    (PAIR_L, r"\g<1>0.5", -0.15, SizingError, "--length"),
+])
+def test_command_stops_early(tmp_path, pattern, replacement, length, error, says):
+    inputs = command_inputs(tmp_path, pattern, replacement)
+    before = inputs["sizes"].read_text()
+    with pytest.raises(error, match=says):
+        sizing.run(length=length, **inputs)
+    assert not inputs["runs"].exists()
+    assert inputs["sizes"].read_text() == before
+
+
+def test_length_option():
+    assert sizing.arguments(["--length", "0.15"]).length == 0.15
+    assert sizing.arguments([]).length is None
+    with pytest.raises(SystemExit):
+        sizing.arguments(["--length", "short"])
 
 
 # ------------------------------------------------------------------

@@ -9,7 +9,8 @@ from sugra import tech
 from sugra.sflash import unit as unit_layout
 
 PAIRS = [("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"),
-         ("M0a", "M0b")]
+         ("M0a", "M0b"), ("M11", "M13"), ("M12", "M14"), ("M19", "M15"), ("M20", "M16"),
+         ("M21", "M17"), ("M22", "M18"), ("M23", "M25"), ("M24", "M26")]
 PORTS = {"clk", "vin", "vref", "hit", "vdd", "vss"}
 
 
@@ -68,6 +69,29 @@ def test_sizes_follow_sizes_toml(built):
 
 def test_tail_finger_count_outside_the_layout_fails(tmp_path):
     sizes = unit_layout.load_sizes()
-    sizes["tail"]["nf"] = 1
+    sizes["tail"]["nf"] = 3
     with pytest.raises(ValueError, match="tail"):
         unit_layout.build(sizes, path=tmp_path / "unit.gds", out=tmp_path / "devices")
+
+
+def test_one_finger_tail_sits_on_the_axis(tmp_path):
+    sizes = unit_layout.load_sizes()
+    sizes["tail"]["nf"] = 1
+    _, unit = unit_layout.build(sizes, path=tmp_path / "unit.gds", out=tmp_path / "devices")
+    assert "M0b" not in unit.placed
+    x1, _, x2, _ = unit.placed["M0a"].diff
+    assert (x1 + x2) / 2 == pytest.approx(0.0, abs=1e-6)
+
+
+def test_long_latch_device_is_refused(tmp_path):
+    sizes = unit_layout.load_sizes()
+    sizes["latch_n"]["l"] = 0.3
+    with pytest.raises(ValueError, match="latch_n"):
+        unit_layout.build(sizes, path=tmp_path / "unit.gds", out=tmp_path / "devices")
+
+
+def test_crossed_nodes_sit_either_side_of_the_axis(built):
+    _, unit = built
+    assert unit.lines["outn"] == pytest.approx(-unit.lines["outp"])
+    assert unit.lines["outn"] < 0
+    assert unit.lines["set"] == pytest.approx(-unit.lines["rst"])

@@ -15,7 +15,7 @@ C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=hit}
 C {devices/iopin.sym} -300 -240 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M0
-W=2
+W=1
 L=0.15
 nf=2
 mult=1
@@ -30,8 +30,8 @@ N 20 400 140 400 {lab=vss}
 C {devices/lab_pin.sym} 140 400 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l4 sig_type=std_logic lab=clk}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M1
-W=0.75
-L=0.5
+W=2.5
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8
@@ -45,8 +45,8 @@ N 20 240 140 240 {lab=vss}
 C {devices/lab_pin.sym} 140 240 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l8 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 320 240 0 0 {name=M2
-W=0.75
-L=0.5
+W=2.5
+L=0.15
 nf=1
 mult=1
 model=nfet_01v8

@@ -5,9 +5,9 @@
 import sys
 
 from sugra import BUILD, devices, tech
-from sugra.layout import Canvas
+from sugra.layout import Canvas, footprint
 from sugra.primitives import rings
-from sugra.primitives.strongarm import EDGE, LINE, LINK, TRACK, Unit, load_sizes
+from sugra.primitives.strongarm import EDGE, LINK, TRACK, Unit, load_sizes
 
 UNITS       = 31
 DUMMIES     = 1      # at each end
@@ -42,7 +42,7 @@ BUFFER_P = [
 CLKN_X  = -1.42   # first inverter's drains
 CLKB_X  = 0.98    # on a drain of the second inverter
 CLK_X   = -2.8    # clk input, outside the buffer's rails
-VSS_X   = -0.9    # buffer's vss up to the units' rail
+VSS_X   = -0.9    # buffer's vss, taken over to a unit boundary
 
 
 class Buffer(Unit):
@@ -52,6 +52,40 @@ class Buffer(Unit):
         size = self.sizes[section]
         return devices.device(size["kind"], out=self.out, w=size["w"], l=size["l"],
                               nf=1, topc=1, botc=0)
+
+    def row(self, entries, xs, edge, gates_up):
+        placed = []
+        for (name, section, nets), x in zip(entries, xs):
+            cell, gds = self.device(section)
+            low, high = footprint(gds, cell)[1::2]
+            if gates_up:
+                device = self.canvas.place(cell, gds, x, edge - low)
+            else:
+                device = self.canvas.place(cell, gds, x, edge + high, mirror_y=True)
+            device.nets = nets
+            placed.append(device)
+        layer = placed[0].implant[0]
+        boxes = [d.implant[1] for d in placed]
+        self.canvas.box(layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
+                        max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return placed
+
+    def strip_tracks(self, row, y):
+        """via1 on every signal strip of a row; x of each by net."""
+        nets = {}
+        for device in row:
+            for k, net in enumerate(device.nets):
+                if net in ("vdd", "vss"):
+                    continue
+                x = device.strip_x(k)
+                self.canvas.box(tech.MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+                self.canvas.via(x, y, tech.MET1, tech.MET2, along="y")
+                nets.setdefault(net, []).append(x)
+        return nets
+
+    def segment(self, xs, y):
+        if len(xs) > 1:
+            self.track(min(xs), max(xs), y)
 
     def draw_below(self, top_y):
         c = self.canvas
@@ -126,20 +160,16 @@ def build(sizes=None, out=None, name="sflash_bank"):
     dummy = {0, count - 1}
 
     # trunks under the row, one drop per unit
+    line = unit.lines
     for net, y in TRUNK.items():
-        c.hwire(tech.MET3, xs[0] + LINE["vin"], xs[-1] + LINE["vref"], y, width=TRUNK_WIDTH)
+        c.hwire(tech.MET3, xs[0] + line["vin"], xs[-1] + line["vref"], y, width=TRUNK_WIDTH)
     for k, x in enumerate(xs):
         if k in dummy:
-            c.via(x + LINE["vin"], TRUNK["vref"], tech.MET2, tech.MET3, along="y", grow="x")
-            c.via(x + LINE["vref"], TRUNK["vref"], tech.MET2, tech.MET3, along="y", grow="x")
-
-            # clk of a dummy on vss
-            y = unit.rails["vss_low"] + 0.1
-            c.box(tech.MET1, x + LINE["clk"] - 0.16, y - 0.16, x + LINE["clk"] + 0.16, y + 0.16)
-            c.via(x + LINE["clk"], y, tech.MET1, tech.MET2, along="y")
+            c.via(x + line["vin"], TRUNK["vref"], tech.MET2, tech.MET3, along="y", grow="x")
+            c.via(x + line["vref"], TRUNK["vref"], tech.MET2, tech.MET3, along="y", grow="x")
             continue
         for net in TRUNK:
-            c.via(x + LINE[net], TRUNK[net], tech.MET2, tech.MET3, along="y", grow="x")
+            c.via(x + line[net], TRUNK[net], tech.MET2, tech.MET3, along="y", grow="x")
 
     # clock buffer below the trunks at the row centre
     buffer = Buffer(BUFFER_SIZES, name="sflash_clock_buffer", out=out, parent=bank)
@@ -148,9 +178,11 @@ def build(sizes=None, out=None, name="sflash_bank"):
     x, y = pins["clkb"]
     c.vwire(tech.MET2, x, y, TRUNK["clk"])
     c.via(x, TRUNK["clk"], tech.MET2, tech.MET3, along="y", grow="x")
+    # buffer's vss up a unit boundary to the units' lower rail
     x, y = pins["vss"]
-    c.vwire(tech.MET2, x, y, unit.rails["vss_low"] + tech.TAP_WIDTH / 2)
-    c.via(x, unit.rails["vss_low"] + tech.TAP_WIDTH / 2, tech.MET1, tech.MET2, along="y")
+    rail_y = unit.rails["vss_mid"] + tech.TAP_WIDTH / 2
+    c.hwire(tech.MET2, x, -EDGE, y)
+    c.vwire(tech.MET2, -EDGE, y, rail_y)
 
     # n+ ring on vdd, then p+ ring on vss
     bottom = c.top.bbox().bottom * c.layout.dbu
@@ -174,22 +206,30 @@ def build(sizes=None, out=None, name="sflash_bank"):
     c.box(tech.NWELL, -BUFFER_HALF - tech.NWELL_TAP_ENC, ny1, BUFFER_HALF + tech.NWELL_TAP_ENC, y)
 
     # units' vss rails over the n+ ring to the p+ ring
-    for rail in ("vss_low", "vss_high"):
+    for rail in ("vss_mid", "vss_high"):
         y = unit.rails[rail] + half
         for edge, ring_x in ((left + EDGE - LINK, px1 + half), (right - EDGE + LINK, px2 - half)):
             c.hwire(tech.MET2, ring_x, edge, y)
             c.via(ring_x, y, tech.MET1, tech.MET2, along="y")
 
+    # dummies' clk below the row, out to the p+ ring
+    for x in (xs[0], xs[-1]):
+        ring_x = px1 + half if x < 0 else px2 - half
+        clk_x = x + line["clk"]
+        c.vwire(tech.MET2, clk_x, -0.4, 0.2)
+        c.hwire(tech.MET2, clk_x, ring_x, -0.4)
+        c.via(ring_x, -0.4, tech.MET1, tech.MET2, along="y")
+
     # ports
     for net in ("vin", "vref"):
-        c.hwire(tech.MET3, px1, xs[0] + LINE[net], TRUNK[net], width=TRUNK_WIDTH)
+        c.hwire(tech.MET3, px1, xs[0] + line[net], TRUNK[net], width=TRUNK_WIDTH)
         c.label(tech.MET3, px1 + 0.2, TRUNK[net], net)
     x, y = pins["clk"]
     c.vwire(tech.MET2, x, py1, y)
     c.label(tech.MET2, x, py1 + 0.1, "clk")
     active = [x for k, x in enumerate(xs) if k not in dummy]
     for bit, x in enumerate(active):
-        c.label(tech.MET3, x + LINE["hit"], unit.height - 0.3, f"hit[{bit}]")
+        c.label(tech.MET3, x + line["hit"], unit.height - 0.3, f"hit[{bit}]")
     c.label(tech.MET1, (nx1 + nx2) / 2, ny2 - half, "vdd")
     c.label(tech.MET1, (px1 + px2) / 2, py2 - half, "vss")
     return bank, unit, xs
