@@ -85,7 +85,7 @@ bus joins that ring.
    * - strongarm
      - 28 devices, sized by designs/sflash/sizes.toml
      - clk, vin, vref, hit, vdd, vss
-     - 149.3
+     - 158.2
 
 Every instance passes the kit's DRC, LVS with sizes, and extraction in
 ``signoff run signoff/primitives.toml``, which also gave the areas.

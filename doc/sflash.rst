@@ -45,9 +45,10 @@ The ports of the bank are listed below.
      - supply
      - 1.8 V nominal
 
-The unit is 10.80 um by 13.06 um, and the bank is clean in DRC, LVS with
-sizes and extraction. The bank's area is given with the other figures in
-section 4.
+The unit is 10.10 um by 15.06 um, and its floorplan, sizes and own
+rows are given in its datasheet, "Stochastic flash unit". The bank is
+clean in DRC, LVS with sizes and extraction, and its area is given with
+the other figures in section 4.
 
 2. Offset ramp
 ==============
@@ -84,7 +85,7 @@ review.
 =============================
 
 The figures below are drawn by ``python -m sugra.report`` from the
-sample runs of bank_ramp at tt in the CI run of commit ba10bf1
+sample runs of bank_ramp at tt in the CI run of commit 10fca7b
 (``signoff run signoff/sflash.toml``), and are committed with it. The first shows n_H of one
 bank (sample 1) against vin with the fitted Eq. 5.
 
@@ -92,12 +93,15 @@ bank (sample 1) against vin with the fitted Eq. 5.
 
 The second gives the offsets of the 930 units of the 30 banks at tt,
 one bar for each step of the ramp, against the normal of their mean and
-deviation (-0.58 mV and 15.39 mV).
+deviation (-0.30 mV and 14.93 mV).
 
 .. image:: figures/sflash_offsets.png
 
-Over the 30 banks at tt, the bank sigma ranges from 12.86 mV to
-17.39 mV and the bank mean from -4.13 mV to +3.87 mV, so single banks
+Over the 30 banks at tt, the bank sigma ranges from 11.28 mV to
+18.12 mV and the bank mean from -5.94 mV to +4.90 mV (12.14 mV to
+19.46 mV and -6.19 mV to +5.68 mV at ss_hot, 11.27 mV to 17.28 mV and
+-5.68 mV to +4.39 mV at ff_cold). No unit was censored and none
+toggled in any of the 93 runs. Single banks
 leave the ±3 mV of mean_offset while the mean over 30 banks holds it,
 as the specification's rows are written.
 
@@ -105,8 +109,8 @@ as the specification's rows are written.
 ================
 
 The table gives the figures of the extracted bank from
-``signoff run signoff/sflash.toml`` in the CI run of commit ba10bf1. The rows with
-samples hold the mean over 30 banks at each corner.
+``signoff run signoff/sflash.toml`` in the CI run of commit 10fca7b. The
+rows with samples hold the mean over 30 banks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -120,46 +124,47 @@ samples hold the mean over 30 banks at each corner.
      - Verdict
    * - offset_sigma (mV)
      - 10 to 25
-     - 15.41
-     - 17.71
-     - 14.08
+     - 14.82
+     - 15.71
+     - 14.35
      - met
    * - mean_offset (mV)
      - -3 to 3
-     - -0.59
-     - -0.47
-     - -0.64
+     - -0.30
+     - -0.41
+     - -0.36
      - met
    * - fit_recovery (%)
      - -6 to 6
+     - -0.04
      - -0.03
-     - 0.00
-     - -0.05
+     - -0.04
      - met
    * - power (µW)
      - 600
-     - 597.4
-     - 476.2
-     - 702.5
+     - 546.5
+     - 443.8
+     - 632.1
      - missed
    * - area (µm²)
      - 10,000
-     - 8882.6
+     - 8998.2
      -
      -
      - met
    * - threshold_accuracy (sigma), stretch
      - 0.2
-     - 0.43
-     - 0.40
-     - 0.45
+     - 0.44
+     - 0.42
+     - 0.46
      - missed
 
-The power row is missed at ff_cold and stands in signoff/pending. One
-ngspice run of the extracted unit alone at tt, with hit toggling into
-15 fF, drew 83.9 fC from vdd per cycle, and the estimate of section 5
-gives the clock trunk and buffer 138.7 µW of the bank's total. Both must
-fall in the redrawn unit. threshold_accuracy is out of reach bank by bank, because the n_th-th
+The power row is missed at ff_cold and stands in signoff/pending. The
+redrawn unit draws 101.7 fC per cycle at ff_cold from vdd and clk
+together (section 6), which makes 614.8 µW for 31 units at 1.95 V and
+100 MHz, so the clock trunk and buffer take the remaining 17 µW. 600 µW
+needs about 96 fC per unit. threshold_accuracy is out of reach bank by
+bank, because the n_th-th
 of 31 offsets scatters about its expected value by about 0.2 sigma near
 the centre.
 
@@ -178,13 +183,15 @@ junction capacitance from the kit's tt device constants at zero bias,
 and an activity for each node kind. The nominal bank_ramp run prints the
 estimate and the ratio of the simulated power to it, and the own row
 power_agreement holds that ratio between 0.9 and 1.2 at tt. The run
-gave 568.5 µW against 597.4 µW, a ratio of 1.05.
+gave 568.9 µW against 546.5 µW, a ratio of 0.96.
 
 6. Unit rows
 ============
 
 The unit's own rows are measured on the extracted unit alone. The
-table gives the figures of the same run.
+table gives the figures of the same run, and the unit's datasheet,
+"Stochastic flash unit", gives its design and the study behind its
+sizes.
 
 .. list-table::
    :header-rows: 1
@@ -198,40 +205,46 @@ table gives the figures of the same run.
      - Verdict
    * - unit_offset (mV)
      - -1 to 1
-     - -0.81
-     - -0.85
-     - -0.71
+     - -0.07
+     - -0.12
+     - -0.07
      - met
    * - unit_memory (mV)
      - 1
      - 0
-     - 0
+     - 0.05
      - 0
      - met
    * - unit_sigma (mV), 30 samples
      - 10 to 25
-     - 16.71
-     - 18.16
-     - 15.92
+     - 17.92
+     - 19.15
+     - 17.31
      - met
    * - noise (mV)
      - 4
-     - 0.75
-     - 0.76
-     - 0.59
+     - 0.61
+     - 0.72
+     - 0.57
      - met
    * - unit_decision (ns)
      - 3.5
-     - 4.41
-     - 6.64
-     - 3.29
+     - 2.03
+     - 3.39
+     - 1.34
+     - met
+   * - unit_charge (fC)
+     - 90
+     - 95.5
+     - 86.4
+     - 101.7
      - missed
    * - cm_low, cm_high (V)
      - 0.9
-     - empty
-     - empty
+     - 0.8 to 1.4
      - 0.9 to 1.4
-     - missed
+     - 0.8 to 1.4
+     - met
 
 7. Faults
 =========
@@ -249,12 +262,12 @@ release catches run under ``make release``.
      - Catch in CI
      - Catch at release
    * - wide_input_pair
-     - input pair 3.0 um wide in sizes.toml and the unit schematic
-     - unit_sigma, 8.09 mV at tt, 11.04 mV at ss_hot, 6.43 mV at ff_cold
+     - input pair 10.0 um wide in sizes.toml and the unit schematic
+     - unit_sigma, 8.25 mV to 10.07 mV, outside at two corners
      - offset_sigma
    * - latch_stub
-     - a met5 plate on outp over a met4 plate on vss, +9.69 fF on outp
-     - unit_offset, -56.37 mV at tt
+     - a met5 plate on outp over a met4 plate on vss, +11.7 fF on outp
+     - unit_offset, -50.37 mV to -52.56 mV
      - mean_offset
    * - bank_ring_ptap_cut
      - the bank's p+ ring without its right side
@@ -270,12 +283,13 @@ release catches have not been run by signoff. signoff plants each fault
 on one core, so the two catches take 180 bank runs in a row, an estimated six
 hours at about 120 s a run on this machine.
 
-As a probe short of the release catches, eight samples at tt of each
-patched and extracted bank
-were run through the bank_ramp driver, with the headers of sign-off
+As a probe short of the release catches, on the first drawn unit
+(commit e2500c0, before the redraw, and not repeated since), eight
+samples at tt of each patched and extracted bank were run through the
+bank_ramp driver, with the headers of sign-off
 samples 1 to 8 but outside signoff's own set-up, so the draws are not
 those of the sign-off samples. Under latch_stub mean_offset_mv read
 -57.0 mV to -62.6 mV and no unit was censored, so the ±130 mV window
 holds the shifted units. Under wide_input_pair sigma_mv read 7.66 mV to
-10.92 mV, 9.40 mV on average, so the release catch on offset_sigma at tt
-is expected with a margin of about 0.6 mV.
+10.92 mV, 9.40 mV on average, so for that unit the release catch on
+offset_sigma at tt was expected with a margin of about 0.6 mV.

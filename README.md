@@ -10,7 +10,8 @@ On a fresh machine, two commands are used from the repository root.
 |-------------|---------------------------------------------------------|
 | `make`      | every layout and netlist is built from source           |
 | `make test` | the tests are run, followed by sign-off of every block  |
-| `make sizes`| the input pair is sized again from the kit's mismatch, with a 200-sample Monte Carlo of the unit (about 20 minutes on four cores) |
+| `make sizes`| the input pair's width is solved again for its length in `designs/sflash/sizes.toml`, with a 200-sample Monte Carlo of the unit (about 23 minutes on four cores) |
+| `make wiring` | the comparator unit is extracted and the wiring capacitance of its latch, clock and drain nets is reported |
 | `make release` | sign-off with the release bars and the faults marked for release, outside CI |
 
 The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
