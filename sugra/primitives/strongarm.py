@@ -126,13 +126,16 @@ class Unit:
         return found
 
     def row(self, row, edge, gates_up):
-        """Place a row with its lower diffusion edge at y = edge.
+        return self.place_row(self.entries(row), edge, gates_up)
+
+    def place_row(self, entries, edge, gates_up):
+        """Place (device, section, nets, x) with the lower diffusion edge at y = edge.
 
         Rows with gates down are mirrored, so that the gate pads lie
         below the diffusion.
         """
         placed = []
-        for name, section, nets, x in self.entries(row):
+        for name, section, nets, x in entries:
             cell, gds = self.device(section)
             low, high = footprint(gds, cell)[1::2]
             if gates_up:

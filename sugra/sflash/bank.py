@@ -5,7 +5,7 @@
 import sys
 
 from sugra import BUILD, devices, tech
-from sugra.layout import Canvas, footprint
+from sugra.layout import Canvas
 from sugra.primitives import rings
 from sugra.primitives.strongarm import EDGE, LINK, TRACK, Unit, load_sizes
 
@@ -54,21 +54,9 @@ class Buffer(Unit):
                               nf=1, topc=1, botc=0)
 
     def row(self, entries, xs, edge, gates_up):
-        placed = []
-        for (name, section, nets), x in zip(entries, xs):
-            cell, gds = self.device(section)
-            low, high = footprint(gds, cell)[1::2]
-            if gates_up:
-                device = self.canvas.place(cell, gds, x, edge - low)
-            else:
-                device = self.canvas.place(cell, gds, x, edge + high, mirror_y=True)
-            device.nets = nets
-            placed.append(device)
-        layer = placed[0].implant[0]
-        boxes = [d.implant[1] for d in placed]
-        self.canvas.box(layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
-                        max(b[2] for b in boxes), max(b[3] for b in boxes))
-        return placed
+        return self.place_row([(name, section, nets, x)
+                               for (name, section, nets), x in zip(entries, xs)],
+                              edge, gates_up)
 
     def strip_tracks(self, row, y):
         """via1 on every signal strip of a row; x of each by net."""
