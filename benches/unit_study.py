@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sugra import BUILD, ROOT, tech
-from sugra.analysis import cm_range
+from sugra.analysis import cm_range, wiring
 from sugra.analysis.cm_range import CmRangeError
 
 POINTS    = ROOT / "benches" / "study_points.toml"
@@ -68,8 +68,6 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 ERROR     = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 FIGURE    = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 BLOCK     = re.compile(r"\{name=(M\d+)\n(.*?)\n\}", re.DOTALL)
-SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class StudyError(Exception):
@@ -208,38 +206,13 @@ def resize_schematic(text, sizes):
 # Extracted unit
 # ------------------------------------------------------------------
 
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
-                         text.lower())
-    if match is None:
-        raise StudyError(f"{text} is not a SPICE number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def wiring_ff(netlist, nets=WIRED):
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    totals = {net: 0.0 for net in nets}
-    found = {net: 0 for net in nets}
-    for line in lines:
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) < 4:
-            raise StudyError(f"capacitor line with no value: {line.strip()}")
-        value = spice_value(words[3])
-        for net in nets:
-            if net in words[1:3]:
-                totals[net] += value * 1e15
-                found[net] += 1
-    empty = [net for net in nets if found[net] == 0]
-    if empty:
-        raise StudyError(f"no capacitor on {', '.join(empty)} in the extracted netlist")
-    return totals
+    """Every extracted capacitor on each net, in fF."""
+    try:
+        parsed = wiring.parse(netlist)
+        return {net: wiring.wiring(parsed, net).total * 1e15 for net in nets}
+    except wiring.WiringError as error:
+        raise StudyError(f"extracted netlist: {error}") from None
 
 
 def area_um2(gds, cell=CELL):

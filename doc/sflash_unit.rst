@@ -226,8 +226,9 @@ pair at 0.25 um saves 4.5 fC but takes 3.89 ns, and the first sizes in
 the new floorplan take 5.18 ns. Wider latch and SR devices cost more
 charge than they save time.
 
-A second run about the chosen point, with the same drawing (it
-reproduced the chosen point's figures), gave the points below. Output
+A second run about the chosen point, on a drawing that differed only
+in the via pads of the outp, outn, q and qb risers (it reproduced the
+chosen point's figures), gave the points below. Output
 inverters of 0.75 um each balance the two directions, and a pair of
 2.0/0.18 um then saves 2.2 fC, with 0.04 ns left of the bound. None of
 these was taken. None reaches the charge row, out_bal gains only

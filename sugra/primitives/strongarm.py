@@ -12,11 +12,10 @@ SIZES = ROOT / "designs" / "sflash" / "sizes.toml"
 TRACK  = 0.46    # met2 track pitch
 PITCH  = 1.1     # device pitch of the rows of minimum-length devices
 GAP    = 0.37    # diffusion gap between neighbours
-SPLIT  = 0.3     # added either side of the axis, apart the crossed nodes
+SPLIT  = 0.3     # added either side of the axis, to hold the crossed nodes apart
 EDGE   = 5.05    # half width of the unit
 LINK   = EDGE    # x of the met2 links between the vss rails, shared by neighbours
 SIDE   = 4.6     # x of the clk risers
-STRIP  = 0.145   # strip centre inside the diffusion edge
 PAD    = 0.275   # gate pad centre outside the diffusion edge
 
 # ------------------------------------------------------------------
@@ -296,7 +295,7 @@ class Unit:
                        (row_d, "vdd", vdd_y + tech.TAP_WIDTH),
                        (row_e, "vss", vss_high)))
 
-        self.input_row(edge_a, tail_y, clk_y, edge_b, reset_y)
+        self.input_row(edge_a, tail_y, clk_y, reset_y)
         self.latch(edge_b, edge_c, on_y, on_y + TRACK, op_y, reset_y)
         self.nor_latch(edge_c, vdd_y, edge_d, edge_e, set_y, qb_y, q_y, top)
 
@@ -318,10 +317,9 @@ class Unit:
         self.rails = {"vss_mid": vss_mid, "vdd": vdd_y, "vss_high": vss_high}
         return c
 
-    def input_row(self, edge_a, tail_y, clk_y, edge_b, reset_y):
+    def input_row(self, edge_a, tail_y, clk_y, reset_y):
         c = self.canvas
         side = SIDE
-        self.lines["clk_side"] = side
         two = self.sizes["tail"].get("nf", 1) == 2
 
         # clk bar under the pads, with a riser at each side up to the
@@ -418,11 +416,10 @@ class Unit:
             self.lines[net] = x
 
         # reset devices on the clk risers
-        side = self.lines["clk_side"]
         for names, sign in ((("M7", "M9"), -1), (("M8", "M10"), 1)):
             xs = [self.gate_via(name, reset_y) for name in names]
-            self.up(sign * side, reset_y)
-            self.track(sign * side, xs[0], reset_y)
+            self.up(sign * SIDE, reset_y)
+            self.track(sign * SIDE, xs[0], reset_y)
 
     def nor_latch(self, edge_c, vdd_y, edge_d, edge_e, set_y, qb_y, q_y, top):
         c = self.canvas
