@@ -23,9 +23,9 @@ NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 RINGED   := pair_interdigitated pair_common_centroid mirror \
             guard_ring_ptap guard_ring_ntap sflash_bank
 
-.PHONY: all test pytest check-layout signoff release sizes wiring clean
+.PHONY: all test pytest check-layout signoff release sizes wiring clean logic
 
-all: $(GDS) $(NETLISTS)
+all: $(GDS) $(NETLISTS) logic
 
 # ------------------------------------------------------------------
 # Python environment
@@ -49,6 +49,30 @@ build/gds/sflash_bank.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
 $(PRIMITIVES:%=build/gds/%.gds): build/gds/%.gds: $(VENV)/ready $(SOURCES) \
 	    designs/primitives/instances.toml designs/sflash/sizes.toml
 	$(PY) -m sugra.primitives.instances $*
+
+# ------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------
+
+LOGIC        := build/sflash_logic
+LOGIC_RESULT := $(LOGIC)/orfs/results/sky130hd/sflash_logic/base
+LOGIC_FILES  := $(LOGIC)/synth.v $(LOGIC)/final.odb $(LOGIC)/final.gds $(LOGIC)/final.v
+ORFS         := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+                DESIGN_CONFIG=flow/sflash_logic/config.mk WORK_HOME=$(LOGIC)/orfs NUM_CORES=3
+
+logic: $(LOGIC_FILES)
+
+# ORFS keeps its own stamps, so every change of a source runs it afresh
+$(LOGIC_FILES) &: $(wildcard rtl/*.v flow/sflash_logic/*)
+	rm -rf $(LOGIC)
+	mkdir -p $(LOGIC)
+	$(ORFS) finish
+	cp $(LOGIC_RESULT)/6_final.odb $(LOGIC)/final.odb
+	cp $(LOGIC_RESULT)/6_final.gds $(LOGIC)/final.gds
+	cp $(LOGIC_RESULT)/6_final.v $(LOGIC)/final.v
+	yosys -q -p 'read_liberty -lib $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib' \
+	    -p 'read_verilog $(LOGIC_RESULT)/1_2_yosys.v; hierarchy -top sflash_logic; flatten' \
+	    -p 'write_verilog -noattr $(LOGIC)/synth.v'
 
 # ------------------------------------------------------------------
 # Sizing

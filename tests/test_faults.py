@@ -67,7 +67,7 @@ def device_folder(tmp_path_factory):
 
 def test_there_are_patches():
     names = {patch.stem for patch in PATCHES}
-    assert {"wide_input_pair", "latch_stub"} <= names
+    assert {"wide_input_pair", "latch_stub", "half_tail"} <= names
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.stem)
@@ -121,6 +121,41 @@ def test_wide_pair_is_drawn(tmp_path, device_folder):
     for name in ("M1", "M2"):
         x1, y1, x2, y2 = unit.placed[name].diff
         assert y2 - y1 == pytest.approx(sizes["input_pair"]["w"], abs=0.006)
+
+
+# ------------------------------------------------------------------
+# half_tail
+# ------------------------------------------------------------------
+
+def schematic_fingers(path):
+    text = path.read_text()
+    return {name: (float(w), int(nf)) for name, w, nf in
+            re.findall(r"name=(M\d+)\nW=([\d.]+)\nL=[\d.]+\nnf=(\d+)\n", text)}
+
+
+def test_half_tail_drops_one_finger_in_sizes_and_schematic(tmp_path):
+    copy = patched_copy(tmp_path, "half_tail.patch", ("designs", "xschem"))
+    before = load_sizes()["tail"]
+    after = load_sizes(copy / "designs" / "sflash" / "sizes.toml")["tail"]
+    assert (before["nf"], after["nf"]) == (2, 1)
+    assert after["w"] == before["w"]
+
+    fingers = schematic_fingers(copy / "xschem" / "sflash_unit.sch")
+    original = schematic_fingers(ROOT / "xschem" / "sflash_unit.sch")
+    assert original["M0"] == (pytest.approx(2 * before["w"]), 2)
+    assert fingers["M0"] == (pytest.approx(after["w"]), 1)
+    others = {name: value for name, value in fingers.items() if name != "M0"}
+    assert others == {name: original[name] for name in others}
+
+
+def test_half_tail_is_drawn(tmp_path, device_folder):
+    copy = patched_copy(tmp_path, "half_tail.patch", ("designs", "xschem"))
+    unit = Unit(load_sizes(copy / "designs" / "sflash" / "sizes.toml"), out=device_folder)
+    unit.draw()
+    assert "M0a" in unit.placed
+    assert "M0b" not in unit.placed
+    x1, y1, x2, y2 = unit.placed["M0a"].diff
+    assert y2 - y1 == pytest.approx(0.5, abs=0.006)
 
 
 # ------------------------------------------------------------------

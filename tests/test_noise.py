@@ -12,8 +12,8 @@ from scipy import stats
 
 from sugra.analysis.noise import (MULTIPLES, NoiseError, band_power, count_hits,
                                   integration_time, main, noise_ratio, probit_fit,
-                                  probit_levels, read_figures, read_table, simulate,
-                                  trnoise_amplitude)
+                                  probit_levels, read_figures, read_table,
+                                  relative_error_pct, simulate, trnoise_amplitude)
 
 GRID = np.logspace(3, 11, 401)
 
@@ -202,6 +202,13 @@ def test_trnoise_amplitude():
     assert trnoise_amplitude(6.4e-16, 50e-12) == pytest.approx(2.5298e-3, rel=1e-4)
     with pytest.raises(NoiseError):
         trnoise_amplitude(0, 50e-12)
+
+
+def test_standard_error_as_a_percentage():
+    assert relative_error_pct(0.0301, 0.7) == pytest.approx(4.3)
+    assert relative_error_pct(0.7, 0.0301) == pytest.approx(2325.58, rel=1e-5)
+    with pytest.raises(NoiseError):
+        relative_error_pct(0.03, 0)
 
 
 def test_ratio_of_the_two_figures():

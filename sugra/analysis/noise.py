@@ -20,7 +20,10 @@ HITS       = ROOT / "benches" / "unit_noise_hits.sp"
 
 F_LOW      = 1e3
 MULTIPLES  = (-2, -1, 0, 1, 2)
-CYCLES     = 500
+# 500 decisions a level gave a standard error of 3.2% of noise_mv at
+# every corner (CI run at 213c047); 300 keep it near 4.1%, under the 5%
+# that allows the cut, and save about 7 minutes of CI.
+CYCLES     = 300
 UNSETTLED  = 0.05
 STEPS      = 10
 VREF       = 0.9
@@ -258,6 +261,12 @@ def count_hits(table, cycles, vdd):
     return [int(count) for count in np.sum(high, axis=0)], [int(count) for count in counts]
 
 
+def relative_error_pct(error, value):
+    if not value > 0:
+        raise NoiseError("noise_mv is not positive")
+    return 100 * error / value
+
+
 def noise_ratio(noise_mv, noise_ac_mv):
     if not noise_ac_mv > 0:
         raise NoiseError("noise_ac_mv is not positive")
@@ -360,6 +369,7 @@ def bench(cycles):
         "noise_ac_mv":       noise_ac * 1e3,
         "noise_mv":          noise_mv,
         "noise_se_mv":       fit.sigma_se * 1e3,
+        "noise_se_pct":      relative_error_pct(fit.sigma_se * 1e3, noise_mv),
         "offset_fit_mv":     (fit.offset - VREF) * 1e3,
         "offset_se_mv":      fit.offset_se * 1e3,
         "noise_ratio":       noise_ratio(noise_mv, noise_ac * 1e3),

@@ -8,7 +8,8 @@ On a fresh machine, two commands are used from the repository root.
 
 | command     | result                                                  |
 |-------------|---------------------------------------------------------|
-| `make`      | every layout and netlist is built from source           |
+| `make`      | every layout and netlist is built from source, and the logic block is placed and routed |
+| `make logic`| the ones count and threshold compare are synthesised, placed and routed by OpenROAD-flow-scripts into `build/sflash_logic/` |
 | `make test` | the tests are run, followed by sign-off of every block  |
 | `make sizes`| the input pair's width is solved again for its length in `designs/sflash/sizes.toml`, with a 200-sample Monte Carlo of the unit (about 23 minutes on four cores) |
 | `make wiring` | the comparator unit is extracted and the wiring capacitance of its latch, clock and drain nets is reported |
@@ -29,6 +30,10 @@ The following tools must be on `PATH` or installed in the Python environment.
 | KLayout     | DRC with the kit's deck, and `klayout.db` for placement          |
 | xschem      | schematics and their netlists                                    |
 | ngspice     | simulation of the testbenches                                    |
+| Icarus Verilog | the logic's testbenches, on the RTL and on the routed netlist |
+| Verilator   | the logic's bench under sign-off                                 |
+| Yosys, OpenROAD | synthesis, place and route of the logic, and its static timing in the timing bench |
+| OpenROAD-flow-scripts | the flow under `$FLOW_HOME` that runs Yosys and OpenROAD |
 | Python 3.11 | with numpy, scipy, klayout, matplotlib and pytest                |
 | GNU make    | the build                                                        |
 | `signoff`   | the project's sign-off command                                   |
@@ -48,6 +53,9 @@ The repository is organized as shown below.
 | `sugra/`    | the Python package, with device generation and primitives  |
 | `designs/`  | device sizes and settings of each design                   |
 | `xschem/`   | schematics                                                 |
+| `rtl/`      | Verilog of the logic block                                 |
+| `tb/`       | testbenches of the logic block                             |
+| `flow/`     | flow settings and timing constraints of the logic block    |
 | `benches/`  | ngspice testbenches                                        |
 | `signoff/`  | sign-off configurations, limits and the pending list       |
 | `tests/`    | pytest tests, their fixtures and fault cases               |
