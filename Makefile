@@ -23,7 +23,8 @@ NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 RINGED   := pair_interdigitated pair_common_centroid mirror \
             guard_ring_ptap guard_ring_ntap sflash_bank
 
-.PHONY: all test pytest check-layout signoff release sizes wiring clean logic
+.PHONY: all test pytest check-layout signoff release sizes wiring clean logic \
+        stage-pytest stage-check-layout $(CONFIGS:signoff/%.toml=stage-signoff-%)
 
 all: $(GDS) $(NETLISTS) logic
 
@@ -98,15 +99,25 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 # Tests and sign-off
 # ------------------------------------------------------------------
 
+# The stages run side by side, sflash's sign-off first, because it
+# alone fills every core for most of the run. Each stage's output is
+# printed whole when it ends.
+STAGES := stage-signoff-sflash stage-pytest stage-check-layout \
+          $(filter-out stage-signoff-sflash,$(CONFIGS:signoff/%.toml=stage-signoff-%))
+
 test: all
-	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; \
-	    echo "stage pytest: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory check-layout; \
-	    echo "stage check-layout: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
-	    echo "stage signoff: $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory -j$(words $(STAGES)) --output-sync=target $(STAGES)
 	@echo "open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
+
+stage-pytest stage-check-layout: stage-%: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory $*; status=$$?; \
+	    echo "stage $*: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# each run fails on FAIL (exit 1) or ERROR (exit 2); OPEN exits 0
+$(CONFIGS:signoff/%.toml=stage-signoff-%): stage-signoff-%: all
+	@start=$$(date +%s); signoff run signoff/$*.toml; status=$$?; \
+	    echo "stage signoff signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest: $(VENV)/ready
 	$(VENV)/bin/pytest -q
@@ -115,7 +126,6 @@ check-layout: $(GDS)
 	$(PY) -m sugra.checks.rings --table designs/rings.toml $(RINGED:%=build/gds/%.gds)
 	$(PY) -m sugra.checks.dummies $(GDS)
 
-# each run fails on FAIL (exit 1) or ERROR (exit 2); OPEN exits 0
 signoff: all
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); \

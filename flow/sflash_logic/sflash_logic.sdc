@@ -2,10 +2,12 @@
 # sflash_logic.sdc    ones count and threshold compare constraints
 # ------------------------------------------------------------------
 
-# hit input delay in ns, never below the 4.0 ns budget. A session that
-# times a measured decision sets ::hit_input_delay before reading this file.
+# hit input delay in ns: the bank's decision at ss_hot, 4.338 ns in the
+# timing bench, rounded up, and never below the 4.0 ns budget. The
+# timing bench sets ::hit_input_delay to each corner's own decision
+# before reading this file.
 if {![info exists ::hit_input_delay]} {
-    set ::hit_input_delay 4.0
+    set ::hit_input_delay 4.4
 }
 
 # ------------------------------------------------------------------

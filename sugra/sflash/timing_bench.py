@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------
+# timing_bench.py    bank decision time and logic setup slack
+# ------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from sugra import ROOT
+from sugra.analysis import timing
+
+DECK   = ROOT / "benches" / "timing.sp"
+SCRIPT = ROOT / "benches" / "timing_sta.tcl"
+ODB    = ROOT / "build" / "sflash_logic" / "final.odb"
+SDC    = ROOT / "flow" / "sflash_logic" / "sflash_logic.sdc"
+ERROR  = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+
+# Largest step outside the decision cycles, where the deck's pacer
+# holds it under about 25 ps. At tt, with 18 fF on every hit, the
+# slower bound read 2689.7 ps at a uniform 10 ps step, 2686.2, 2676.0
+# and 2659.2 ps at 20, 30 and 40 ps, and 2687.7 ps with the pacer in
+# about half the time of 20 ps. At ff_cold, where tau is 44 ps, a pacer
+# at 12.5 ps moved the bound by 7.8 ps (0.4%).
+TSTEP = 200e-12
+
+# Liberty corner and extraction rules of each corner
+LIBERTY = {"tt":      "tt_025C_1v80",
+           "ss_hot":  "ss_100C_1v60",
+           "ff_cold": "ff_n40C_1v95"}
+RULES   = {"tt":      "nom",
+           "ss_hot":  "max",
+           "ff_cold": "min"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# ------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------
+
+def kit_files(corner):
+    if corner not in LIBERTY:
+        raise BenchError(f"no Liberty corner for {corner}")
+    pdk = Path(environment("PDK_ROOT")) / "sky130A"
+    liberty = (pdk / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+               / f"sky130_fd_sc_hd__{LIBERTY[corner]}.lib")
+    rules = pdk / "libs.tech" / "openlane" / f"rules.openrcx.sky130A.{RULES[corner]}.calibre"
+    for path in (liberty, rules):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return liberty, rules
+
+
+def openroad(folder, name, corner, input_ns=None):
+    for path in (ODB, SDC):
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing; run make logic")
+    liberty, rules = kit_files(corner)
+    env = dict(os.environ, TIMING_LIBERTY=str(liberty), TIMING_RULES=str(rules),
+               TIMING_SPEF=str(folder / f"{name}.spef"))
+    if input_ns is not None:
+        env["TIMING_INPUT_NS"] = f"{input_ns:.4f}"
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                             str(SCRIPT)],
+                            cwd=ROOT, env=env, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or ERROR.search(output):
+        raise BenchError(f"openroad failed, see {folder / name}.log")
+    return output
+
+
+# ------------------------------------------------------------------
+# Bank
+# ------------------------------------------------------------------
+
+def deck(includes, routed, tstep):
+    text = DECK.read_text().splitlines()
+    parameters = [f".csparam tstep = {tstep:.4e}"]
+    parameters += [f".param route{bit} = {load:.4f}f" for bit, load in enumerate(routed)]
+    return "\n".join([text[0], *includes, *parameters, *text[1:]]) + "\n"
+
+
+def spice(folder, includes, routed, tstep):
+    path = folder / "timing.sp"
+    path.write_text(deck(includes, routed, tstep))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / "timing.log").write_text(output)
+    if result.returncode != 0 or ERROR.search(output):
+        raise BenchError(f"ngspice failed, see {folder / 'timing.log'}")
+    return output
+
+
+# ------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------
+
+def run(folder, includes, corner, tstep=TSTEP):
+    routed = timing.loads(openroad(folder, "loads", corner))
+    sides = timing.sides(spice(folder, includes, routed, tstep))
+    decision_ns = round(timing.decision(sides).bound_ps/1e3, 4)
+    logic = timing.setup(openroad(folder, "setup", corner, decision_ns), decision_ns)
+    return timing.figures(sides, routed, logic)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sugra.sflash.timing_bench")
+    parser.add_argument("--tstep", type=float, default=TSTEP, help="largest transient step, s")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        includes = [f".include {environment('SIGNOFF_HEADER')}",
+                    f".include {environment('SIGNOFF_NETLIST')}"]
+        values = run(folder, includes, environment("SIGNOFF_CORNER"), args.tstep)
+    except (BenchError, timing.TimingError) as error:
+        sys.exit(f"timing: {error}")
+    print(timing.report(values))
+
+
+if __name__ == "__main__":
+    main()
