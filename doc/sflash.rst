@@ -246,7 +246,100 @@ sizes.
      - 0.8 to 1.4
      - met
 
-7. Faults
+7. Decision time
+================
+
+The decision_time row holds the whole path from the bank's clk pin to
+the logic's out register in one 10 ns period. The timing bench
+(sugra.sflash.timing_bench) first times the bank on its own, without
+mismatch. Every hit carries 15 fF for the wiring to the logic and the
+routed load of its logic pin (Liberty pin capacitance and extracted
+wire, 4.7 fF to 5.1 fF). A preset cycle at vref - 50 mV sets every SR
+latch to 0, and the highest trip point of the 31 units is found by
+bisection to 1 µV. Two decision cycles then sit 1 mV and 0.1 mV above
+it, each after its own preset, and the time from the clk pin crossing
+vdd/2 to the last hit crossing vdd/2 is read in each. The falling
+direction is timed alike, from a preset at vref + 50 mV and the lowest
+trip point. The difference of the two times gives the regeneration
+constant tau, and each direction's bound is its 1 mV time plus
+tau ln(10^6), which leaves a few late decisions in a million
+conversions at mid-scale. decision_ns is the slower bound.
+
+OpenSTA then times the routed logic (``make logic``) at the matching
+Liberty corner, with parasitics extracted by the kit's calibre rules,
+the logic's own SDC and decision_ns as the input delay of hit.
+total_ns is 10 ns less the worst setup slack, so it holds the clock
+buffer, the decision, the count and compare, setup and clock
+uncertainty.
+
+The table gives the figures of ``signoff sim signoff/sflash.toml
+timing`` at every corner on the working tree before commit d536be5,
+whose logic was routed with the hit delay at 4.0 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - highest / lowest trip point (mV)
+     - +0.820 / -0.925
+     - +0.813 / -0.979
+     - +0.788 / -0.892
+   * - rising, 1 mV / 0.1 mV (ps)
+     - 1518.6 / 1685.6
+     - 2237.3 / 2540.7
+     - 1159.5 / 1261.4
+   * - falling, 1 mV / 0.1 mV (ps)
+     - 1697.1 / 1862.3
+     - 2525.4 / 2827.5
+     - 1273.1 / 1373.7
+   * - tau, rising / falling (ps)
+     - 72.5 / 71.7
+     - 131.8 / 131.2
+     - 44.3 / 43.7
+   * - bound, rising / falling (ns)
+     - 2.521 / 2.688
+     - 4.058 / 4.338
+     - 1.771 / 1.877
+   * - clock buffer (ps)
+     - 495
+     - 636
+     - 431
+   * - logic, hit pin to out register (ns)
+     - 2.298
+     - 4.250
+     - 1.465
+   * - setup slack (ns)
+     - 4.729
+     - 0.895
+     - 6.411
+   * - total_ns
+     - 5.271
+     - 9.105
+     - 3.589
+
+The falling decision is the slower at every corner, and the latest
+hits are those of the two end units, unit 0 rising and unit 30
+falling. The end units' trip points lie about 0.9 mV from the row's
+middle in opposite senses.
+
+At ss_hot the decision takes 4.338 ns against the 4.0 ns that the
+plan gives the clock buffer and the unit together. The buffer takes
+0.64 ns against its 0.5 ns, and the end unit, with 20 fF on hit, takes
+about 3.7 ns against its 3.5 ns. The logic's SDC therefore holds hit at
+4.4 ns, and the 10 ns row is met with 0.9 ns of slack.
+
+The bank's decision is compared at tt with the unit's own from the
+cm_range bench (2030.5 ps falling, 1865.6 ps rising, tau 71.8 ps and
+72.4 ps). The bank's bounds exceed them by the clock buffer's 495 ps
+and a further 160 ps (6%), the end unit's share of the trunk and its
+heavier hit load, and tau agrees within 0.2 ps. test_timing.py holds
+that agreement.
+
+8. Faults
 =========
 
 Each fault below is a patch in tests/faults/ that signoff plants in a

@@ -112,7 +112,7 @@ Every port is buffered with sky130_fd_sc_hd__buf_2, and the buffers
 are held at that size, so each hit pin loads its unit alike. Timing is
 repaired at the slow and the fast corner after the clock tree is built
 and again after global routing, towards 2 ns of setup slack at ss with
-the hit delay of 4.0 ns. The results are written to
+the hit delay of the SDC. The results are written to
 build/sflash_logic (synth.v, final.odb, final.gds and final.v).
 
 The size of the block is given below.
@@ -126,13 +126,13 @@ The size of the block is given below.
    * - cells after synthesis
      - 240
    * - cells placed (no taps or fill)
-     - 311
+     - 312
    * - die
      - 63.7 um x 63.7 um
    * - cell area
-     - 2426 um2
+     - 2316 um2
    * - power, testbench workload at tt
-     - 0.45 mW
+     - 0.43 mW
 
 4. Timing
 =========
@@ -140,21 +140,25 @@ The size of the block is given below.
 The constraints are in flow/sflash_logic/sflash_logic.sdc. clk has a
 10 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 Every input is driven by buf_2 and every output loads 10 fF. hit
-arrives 4.0 ns after the mean clock arrival at the registers (the Tcl
-variable hit_input_delay, which is raised to the measured decision
-time when that is longer), with 0.1 ns as its earliest arrival. The
+arrives 4.4 ns after the mean clock arrival at the registers, with
+0.1 ns as its earliest arrival. The 4.4 ns is the bank's decision time
+at ss_hot from the timing bench (4.338 ns, "Stochastic flash bank",
+section 7), rounded up, and lies above the 4.0 ns that the block's
+limits require at least. The Tcl variable hit_input_delay holds it, so
+that the timing bench can time each corner with its own decision. The
 outputs have 2.0 ns to the next stage. Cell and net delays are derated
 by 5% early and late. The paths from nth are bounded by one period and
 have no hold check, because nth is static.
 
 The table gives the figures of ``signoff run signoff/sflash_logic.toml``
-after ``make logic`` on the working tree that added this block (parent
-commit 213c047), with parasitics extracted by signoff. The arrival is
-the time at the D pin of the out register from the clock edge, and the
-logic delay is that arrival less the 4.0 ns input delay and the clock
-latency that it counts from. It holds the port buffer, both trees'
-wiring and the 5% derate, and stays inside the 4.5 ns that the budget
-at ss gives the count and compare, so count is registered beside out.
+after ``make logic`` at commit d536be5, with parasitics extracted by
+signoff. The arrival is the time at the D pin of the out register from
+the clock edge, and the logic delay is that arrival less the time at
+the hit pin, which holds the 4.4 ns input delay and the clock latency
+that it counts from. The logic delay holds the port buffer, both
+trees' wiring and the 5% derate, and stays inside the 4.5 ns that the
+budget at ss gives the count and compare, so count is registered beside
+out.
 
 .. list-table::
    :header-rows: 1
@@ -165,24 +169,20 @@ at ss gives the count and compare, so count is registered beside out.
      - tt_025C_1v80
      - ff_n40C_1v95
    * - setup slack, worst (out)
-     - 1.233
-     - 3.417
-     - 4.288
+     - 0.828
+     - 3.002
+     - 3.889
    * - arrival at out register
-     - 8.766
-     - 6.580
-     - 5.652
+     - 9.310
+     - 7.000
+     - 6.054
    * - logic delay, hit pin to out register
-     - 4.250
-     - 2.298
-     - 1.464
-   * - setup slack of count
-     - 1.309
-     - 3.481
-     - 4.306
+     - 4.381
+     - 2.310
+     - 1.461
    * - hold slack, worst
-     - 0.717
-     - 0.335
+     - 0.716
+     - 0.334
      - 0.193
 
 5. Verification
@@ -205,3 +205,46 @@ mutants from the RTL and proves the final netlist equal to synth.v and
 to the RTL. Its fault strict_compare plants a compare one past the
 threshold (n_H > n_th) in a copy of the RTL, which the testbench must
 fail.
+
+6. Transistor-level path
+========================
+
+The logic delay is not simulated again by signoff, so one event is
+simulated at transistor level on the routed netlist at tt and compared
+with OpenSTA (sugra.analysis.logic_path). With n_th at 16, every hit
+rises together from 0, each driven by buf_2 as the SDC gives. The path
+that sets the out register's D pin is traced back from its last edge
+through each cell's Liberty function, and OpenSTA times exactly that
+path with the same extracted wiring and without derates. Both count
+from the hit pin. The simulation must lie within 15% of OpenSTA.
+
+The kit's SPICE netlist of the cells carries no diffusion area and no
+wiring inside the cells, while the Liberty tables were characterised
+on extracted cells, so each stage of the plain netlist runs 5 to 23%
+faster than OpenSTA gives. The path is therefore simulated on the cells
+as Magic extracts them from the kit's layouts, and the plain netlist is
+run beside it. The table gives the figures of
+``python -m sugra.analysis.logic_path --corner tt`` on the routed block
+of commit d536be5. The test test_routed_path_agrees_with_opensta_at_tt
+runs the same bench on every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cells
+     - Simulated (ps)
+     - OpenSTA (ps)
+     - Ratio
+   * - extracted from the kit's layouts
+     - 1671.7
+     - 1615.5
+     - 1.035
+   * - the kit's SPICE netlist
+     - 1341.3
+     - 1615.5
+     - 0.830
+
+The path runs from hit[28] through its port buffer and twelve stages to
+the D pin of out. It is not OpenSTA's worst path (2139.7 ps), whose
+side inputs this event never sets.

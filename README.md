@@ -10,7 +10,7 @@ On a fresh machine, two commands are used from the repository root.
 |-------------|---------------------------------------------------------|
 | `make`      | every layout and netlist is built from source, and the logic block is placed and routed |
 | `make logic`| the ones count and threshold compare are synthesised, placed and routed by OpenROAD-flow-scripts into `build/sflash_logic/` |
-| `make test` | the tests are run, followed by sign-off of every block  |
+| `make test` | pytest, the layout checks and the sign-off of every block are run side by side, and each prints its output when it ends |
 | `make sizes`| the input pair's width is solved again for its length in `designs/sflash/sizes.toml`, with a 200-sample Monte Carlo of the unit (about 23 minutes on four cores) |
 | `make wiring` | the comparator unit is extracted and the wiring capacitance of its latch, clock and drain nets is reported |
 | `make release` | sign-off with the release bars and the faults marked for release, outside CI |
