@@ -109,8 +109,10 @@ as the specification's rows are written.
 ================
 
 The table gives the figures of the extracted bank from
-``signoff run signoff/sflash.toml`` in the CI run of commit 10fca7b. The
-rows with samples hold the mean over 30 banks at each corner.
+``signoff run signoff/sflash.toml`` in the CI run of commit 10fca7b,
+whose bank rows the CI run of commit d536be5 repeated to the last
+digit, and decision_time from the latter. The rows with samples hold
+the mean over 30 banks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +141,12 @@ rows with samples hold the mean over 30 banks at each corner.
      - -0.04
      - -0.03
      - -0.04
+     - met
+   * - decision_time (ns)
+     - 10
+     - 5.29
+     - 9.11
+     - 3.59
      - met
    * - power (µW)
      - 600
@@ -189,9 +197,12 @@ gave 568.9 µW against 546.5 µW, a ratio of 0.96.
 ============
 
 The unit's own rows are measured on the extracted unit alone. The
-table gives the figures of the same run, and the unit's datasheet,
+table gives the figures of the same runs, and the unit's datasheet,
 "Stochastic flash unit", gives its design and the study behind its
-sizes.
+sizes. The noise row is that of the CI run of commit d536be5, whose
+short form takes 300 trnoise decisions a level against 500 before.
+Its standard error is 4.16% to 4.18% of noise_mv (noise_precision,
+at most 5%), and noise_agreement reads 1.01, 1.14 and 0.96.
 
 .. list-table::
    :header-rows: 1
@@ -223,9 +234,9 @@ sizes.
      - met
    * - noise (mV)
      - 4
-     - 0.61
-     - 0.72
-     - 0.57
+     - 0.58
+     - 0.73
+     - 0.52
      - met
    * - unit_decision (ns)
      - 3.5
@@ -254,7 +265,7 @@ the logic's out register in one 10 ns period. The timing bench
 (sugra.sflash.timing_bench) first times the bank on its own, without
 mismatch. Every hit carries 15 fF for the wiring to the logic and the
 routed load of its logic pin (Liberty pin capacitance and extracted
-wire, 4.7 fF to 5.1 fF). A preset cycle at vref - 50 mV sets every SR
+wire, at most 3.1 fF). A preset cycle at vref - 50 mV sets every SR
 latch to 0, and the highest trip point of the 31 units is found by
 bisection to 1 µV. Two decision cycles then sit 1 mV and 0.1 mV above
 it, each after its own preset, and the time from the clk pin crossing
@@ -272,9 +283,7 @@ total_ns is 10 ns less the worst setup slack, so it holds the clock
 buffer, the decision, the count and compare, setup and clock
 uncertainty.
 
-The table gives the figures of ``signoff sim signoff/sflash.toml
-timing`` at every corner on the working tree before commit d536be5,
-whose logic was routed with the hit delay at 4.0 ns.
+The table gives the figures of the CI run of commit d536be5.
 
 .. list-table::
    :header-rows: 1
@@ -289,44 +298,44 @@ whose logic was routed with the hit delay at 4.0 ns.
      - +0.813 / -0.979
      - +0.788 / -0.892
    * - rising, 1 mV / 0.1 mV (ps)
-     - 1518.6 / 1685.6
-     - 2237.3 / 2540.7
-     - 1159.5 / 1261.4
+     - 1519.7 / 1686.7
+     - 2238.8 / 2542.2
+     - 1160.5 / 1262.4
    * - falling, 1 mV / 0.1 mV (ps)
-     - 1697.1 / 1862.3
-     - 2525.4 / 2827.5
-     - 1273.1 / 1373.7
+     - 1696.7 / 1861.9
+     - 2524.7 / 2826.8
+     - 1272.8 / 1373.4
    * - tau, rising / falling (ps)
      - 72.5 / 71.7
      - 131.8 / 131.2
      - 44.3 / 43.7
    * - bound, rising / falling (ns)
-     - 2.521 / 2.688
-     - 4.058 / 4.338
-     - 1.771 / 1.877
+     - 2.522 / 2.688
+     - 4.059 / 4.337
+     - 1.772 / 1.876
    * - clock buffer (ps)
      - 495
      - 636
      - 431
    * - logic, hit pin to out register (ns)
-     - 2.298
-     - 4.250
-     - 1.465
+     - 2.310
+     - 4.381
+     - 1.461
    * - setup slack (ns)
-     - 4.729
-     - 0.895
-     - 6.411
+     - 4.714
+     - 0.891
+     - 6.413
    * - total_ns
-     - 5.271
-     - 9.105
-     - 3.589
+     - 5.286
+     - 9.109
+     - 3.587
 
 The falling decision is the slower at every corner, and the latest
 hits are those of the two end units, unit 0 rising and unit 30
 falling. The end units' trip points lie about 0.9 mV from the row's
 middle in opposite senses.
 
-At ss_hot the decision takes 4.338 ns against the 4.0 ns that the
+At ss_hot the decision takes 4.337 ns against the 4.0 ns that the
 plan gives the clock buffer and the unit together. The buffer takes
 0.64 ns against its 0.5 ns, and the end unit, with 20 fF on hit, takes
 about 3.7 ns against its 3.5 ns. The logic's SDC therefore holds hit at
@@ -334,10 +343,11 @@ about 3.7 ns against its 3.5 ns. The logic's SDC therefore holds hit at
 
 The bank's decision is compared at tt with the unit's own from the
 cm_range bench (2030.5 ps falling, 1865.6 ps rising, tau 71.8 ps and
-72.4 ps). The bank's bounds exceed them by the clock buffer's 495 ps
-and a further 160 ps (6%), the end unit's share of the trunk and its
-heavier hit load, and tau agrees within 0.2 ps. test_timing.py holds
-that agreement.
+72.4 ps). In a run of the timing bench before commit d536be5 the bank's
+bounds exceeded them by the clock buffer's 495 ps and a further 160 ps
+(6%), the end unit's share of the trunk and its heavier hit load, and
+tau agreed within 0.2 ps. test_timing.py holds that agreement on the
+recorded outputs of that run.
 
 8. Faults
 =========
@@ -362,6 +372,11 @@ release catches run under ``make release``.
      - a met5 plate on outp over a met4 plate on vss, +11.7 fF on outp
      - unit_offset, -50.37 mV to -52.56 mV
      - mean_offset
+   * - half_tail
+     - one of the two tail fingers removed in sizes.toml and the unit
+       schematic
+     - decision_time, not caught: 9.39 ns at ss_hot, inside 10 ns
+     - the same
    * - bank_ring_ptap_cut
      - the bank's p+ ring without its right side
      - make check-layout
@@ -371,7 +386,12 @@ release catches run under ``make release``.
      - make check-layout
      - the same
 
-The CI figures are those of the fault runs in the same sign-off. The
+The CI figures are those of the fault runs in the same sign-off.
+half_tail raises total_ns at ss_hot from 9.11 ns to 9.39 ns in the CI
+run of commit d536be5, because the slower tail lengthens the falling
+decision from 4.34 ns to 4.61 ns, while the row keeps 0.89 ns of
+slack. It stays in signoff/pending with both figures, and no part of
+the design is slowed to catch it. The
 release catches have not been run by signoff. signoff plants each fault
 on one core, so the two catches take 180 bank runs in a row, an estimated six
 hours at about 120 s a run on this machine.
