@@ -2,9 +2,10 @@ bank decision time from the clk pin with the routed hit load
 * ------------------------------------------------------------------
 * timing.sp    decision time of sflash_bank, both directions
 * ------------------------------------------------------------------
-* sugra.sflash.timing_bench writes the run's deck from this one. The
+* sugra.sflash.timing_bench writes the run's decks from this one. The
 * kit and the extracted bank come in after the title line, with the
-* parameters tstep and route0 to route30 (each hit pin's routed load).
+* parameters tstep, route0 to route30 (each hit pin's routed load) and
+* the directions that the deck times, from first to before last.
 
 .param vref   = 0.9
 .param preset = 50m
@@ -130,8 +131,8 @@ let ends   = vector(31)
 let tstop = pairs*span
 let pair = 0
 
-let direction = 0
-while direction lt 2
+let direction = first
+while direction lt last
   let sign = 1 - 2*direction
   let off  = level - sign*preset_v
   let on   = level + sign*preset_v

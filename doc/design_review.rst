@@ -753,7 +753,97 @@ signoff plants each fault on one core (90 runs in 409 s). The nominal
 runs at 50 ps cost about 1.6 times a run at 100 ps, which the three
 nominal runs absorb in parallel with the samples.
 
-6. Runs
+6. Review of the logic and the timing bench
+===========================================
+
+The logic block, the timing bench and the transistor-level logic path
+depart from the plan in three places. The path is simulated on the
+kit's cells as Magic extracts them from the kit's layouts, because the
+kit's SPICE netlist of the cells has no diffusion areas and runs 5% to
+23% fast of the Liberty in each stage, and it is judged by pytest,
+because signoff takes no command bench that reads none of its
+netlists. The logic's SDC holds hit at 4.4 ns, the bank's decision at
+ss_hot rounded up, above the 4.0 ns of the block's limits. The stages of
+``make test`` run side by side, and the noise bench's short form takes
+300 decisions a level. One reviewer, given only the requirements and
+these changes, hunted for faults and ran cases on recorded outputs.
+The findings are listed below with the fix taken and the test or run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 26 22 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 17
+     - The small logic-path case lost its SPEF, which .gitignore
+       drops, and 15 tests of test_logic_path.py failed in the CI run
+       of commit d536be5.
+     - The SPEF committed, and .gitignore keeps every file under
+       tests/cases.
+     - tests/test_logic_path.py
+     - fixed
+   * - 18
+     - A unit latest at 1 mV and another latest at 0.1 mV give a tau
+       and a bound read from two units. A unit 0.3 mV above the latest
+       and 30 ps slower read the tt bound 56 ps low.
+     - The bench fails when the latest unit differs between the two
+       timed cycles.
+     - test_latest_unit_must_be_the_same_in_both_cycles
+     - fixed
+   * - 19
+     - The plan's form of the path check, the kit's SPICE netlist,
+       reads 0.83 and misses the 15% band, and no test showed the miss.
+     - A strict xfail test on the kit's netlist lists the miss beside
+       the passing test on the extracted cells.
+     - test_routed_path_on_the_kit_netlist_agrees_at_tt
+     - listed miss
+   * - 20
+     - OpenSTA drives hit through buf_2 with a 46 ps slew, while the
+       unit's hit moves in about 240 ps into 20 fF at ss_hot, so
+       total_ns reads about 0.07 ns low there.
+     - None yet. The error is under a tenth of the 0.89 ns of slack.
+     - not covered
+     - open
+   * - 21
+     - The hit delay counts from the mean clock arrival at the logic's
+       registers, so total_ns also holds the logic's clock latency of
+       about 0.5 ns at ss_hot, which the bank's clk pin does not see.
+     - None. The row reads high, on the safe side, until the bank and
+       the logic share one clock net in sfcomp.
+     - not covered
+     - open
+   * - 22
+     - The SDC's comment claimed a floor that nothing held, and a bank
+       slower than the SDC's 4.4 ns would leave the logic signed off
+       at too early a hit.
+     - The comment reworded, and the own row hit_margin holds the SDC's
+       delay no earlier than the decision at every corner.
+     - hit_margin; test_margin_to_the_logic_constraint,
+       test_constraint_read_from_the_sdc
+     - fixed
+
+The CI run of commit d536be5 added one more case, which the table
+leaves out because it came from the run and not from the reviewer. The
+half_tail fault ran its timing bench at one corner after another on one
+core, and at ff_cold the patched bank's operating point failed gmin and
+source stepping under signoff's ngspice settings, so that corner ran
+past 20 minutes and CI past its 60. The fault is planted at release
+only, and the bench now runs its two directions as two ngspice runs
+side by side, which took the tt run from about 6 to 3.8 minutes with
+the same figures.
+
+The reviewer also recomputed, and found sound, the tau and bound of
+the recorded tt run, the bisection's replay (16 passes, 1.53 µV wide),
+the routed load of each hit, the noise bench's standard error at 300
+decisions (4.1%), the patch of half_tail and the side-by-side stages,
+which share no output folder.
+
+7. Runs
 =======
 
 The memory study of section 3.1 runs on any netlist that holds the

@@ -341,6 +341,16 @@ plan gives the clock buffer and the unit together. The buffer takes
 about 3.7 ns against its 3.5 ns. The logic's SDC therefore holds hit at
 4.4 ns, and the 10 ns row is met with 0.9 ns of slack.
 
+The own row hit_margin holds the logic's SDC delay on hit (4.4 ns) no
+earlier than the decision at every corner, so the logic stays signed
+off with a hit as late as the bank's. Two approximations remain in
+total_ns. OpenSTA drives hit through buf_2 with a slew of about 46 ps,
+while the unit's hit moves in about 240 ps into 20 fF at ss_hot, which
+makes total_ns read about 0.07 ns low there. The hit delay also counts
+from the mean clock arrival at the logic's registers, so total_ns holds
+the logic's own clock latency of about 0.5 ns at ss_hot as well, which
+makes it read high until the bank and the logic share one clock net.
+
 The bank's decision is compared at tt with the unit's own from the
 cm_range bench (2030.5 ps falling, 1865.6 ps rising, tau 71.8 ps and
 72.4 ps). In a run of the timing bench before commit d536be5 the bank's
@@ -375,8 +385,8 @@ release catches run under ``make release``.
    * - half_tail
      - one of the two tail fingers removed in sizes.toml and the unit
        schematic
-     - decision_time, not caught: 9.39 ns at ss_hot, inside 10 ns
-     - the same
+     - none, planted at release only
+     - decision_time, not caught at ss_hot and tt (9.39 ns and 5.48 ns)
    * - bank_ring_ptap_cut
      - the bank's p+ ring without its right side
      - make check-layout
@@ -387,11 +397,17 @@ release catches run under ``make release``.
      - the same
 
 The CI figures are those of the fault runs in the same sign-off.
-half_tail raises total_ns at ss_hot from 9.11 ns to 9.39 ns in the CI
-run of commit d536be5, because the slower tail lengthens the falling
-decision from 4.34 ns to 4.61 ns, while the row keeps 0.89 ns of
-slack. It stays in signoff/pending with both figures, and no part of
-the design is slowed to catch it. The
+half_tail ran in the CI run of commit d536be5. It raised total_ns at
+ss_hot from 9.11 ns to 9.39 ns, because the slower tail lengthens the
+falling decision from 4.34 ns to 4.61 ns, while the row keeps 0.89 ns
+of slack, so the fault is not caught, and no part of the design is
+slowed to catch it. The planted fault runs the timing bench at one
+corner after another on one core, 5.3 minutes at ss_hot and 5.7 minutes
+at tt. At ff_cold the patched bank's operating point failed gmin and
+source stepping under signoff's ngspice settings, and the run was
+stopped after 20 minutes without a figure. The fault is therefore
+planted at release only, where it fails the release until the tail or
+the row changes. The
 release catches have not been run by signoff. signoff plants each fault
 on one core, so the two catches take 180 bank runs in a row, an estimated six
 hours at about 120 s a run on this machine.

@@ -9,9 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sugra.analysis.logic_path import (CELLS, LIBERTY, NETLIST as ROUTED, LogicPathError, bench,
+from sugra.analysis.logic_path import NETLIST as ROUTED
+from sugra.analysis.logic_path import ODB as ODB_ROUTED
+from sugra.analysis.logic_path import SDC as SDC_ROUTED
+from sugra.analysis.logic_path import (CELLS, LIBERTY, LogicPathError, agrees, bench,
                                        build_deck, case_values, crossings, data_edge,
-                                       agrees, extract_cells, kit_header, main, parse_function, ratio,
+                                       extract_cells, kit_header, main, parse_function, ratio,
                                        read_extracted, read_liberty, read_report, read_spef,
                                        read_subcircuits, read_verilog, read_waves, simulate,
                                        trace)
@@ -480,11 +483,21 @@ def test_supply_must_match_the_liberty(tmp_path, header):
 # One event on the routed block at tt: every hit rises with n_th at 16.
 # The cells as Magic extracts them must agree with OpenSTA within 15%.
 
-def test_routed_path_agrees_with_opensta_at_tt(tmp_path, capsys):
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
     if not ROUTED.exists():
         pytest.fail(f"{ROUTED} is missing; make logic builds it")
-    assert main(["--run", str(tmp_path), "--corner", "tt"]) == 0
-    printed = capsys.readouterr().out
-    figures = dict(re.findall(r"^(logic_\w+) = (\S+)$", printed, re.MULTILINE))
-    print(printed)
-    assert 0.85 <= float(figures["logic_ratio"]) <= 1.15
+    run = tmp_path_factory.mktemp("routed")
+    return bench(run, kit_header(run, "tt"), "tt", ROUTED, SDC_ROUTED, odb=ODB_ROUTED)
+
+
+def test_routed_path_agrees_with_opensta_at_tt(routed):
+    assert agrees(routed["logic_ratio"])
+
+
+# The kit's SPICE netlist has no diffusion areas, and its path ran at
+# 0.83 of OpenSTA's on the block of commit d536be5.
+@pytest.mark.xfail(strict=True, reason="the kit's SPICE netlist of the cells has no diffusion "
+                                       "areas or cell wiring, and runs fast of the Liberty")
+def test_routed_path_on_the_kit_netlist_agrees_at_tt(routed):
+    assert agrees(routed["logic_ratio_kit"])

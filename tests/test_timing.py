@@ -49,11 +49,11 @@ def with_slack(text, worst_ns, path_ns):
                   text, flags=re.MULTILINE)
 
 
-def figures(spice=None, loads=None, sta=None):
+def figures(spice=None, loads=None, sta=None, signed_ns=4.4):
     sides = timing.sides(recorded("spice_tt.txt") if spice is None else spice)
     routed = timing.loads(recorded("loads_tt.txt") if loads is None else loads)
     logic = timing.setup(recorded("setup_tt.txt") if sta is None else sta, DECISION_NS)
-    return timing.figures(sides, routed, logic)
+    return timing.figures(sides, routed, logic, signed_ns)
 
 
 # ------------------------------------------------------------------
@@ -167,6 +167,29 @@ def test_output_with_no_hit_edge_fails():
         figures(spice=edited(text, line + "\n", ""))
 
 
+def test_latest_unit_must_be_the_same_in_both_cycles():
+    # unit 12 latest at 1 mV only, 0.3 mV above unit 30 and 30 ps slower
+    text = recorded("spice_tt.txt")
+    line = edge_line(text, 1, "1000")
+    other = re.sub(r"last_ps \S+ latest \S+", "last_ps 1708.3 latest 12", line)
+    with pytest.raises(timing.TimingError, match="latest at 1 mV"):
+        figures(spice=edited(text, line, other))
+
+
+def test_margin_to_the_logic_constraint():
+    assert figures(signed_ns=4.4)["hit_margin_ns"] == pytest.approx(4.4 - DECISION_NS, abs=1e-4)
+    assert figures(signed_ns=2.6882)["hit_margin_ns"] < 0
+
+
+def test_constraint_read_from_the_sdc():
+    assert timing.sdc_delay((ROOT / "flow" / "sflash_logic" / "sflash_logic.sdc").read_text()) >= 4.0
+    assert timing.sdc_delay("    set ::hit_input_delay 4.4\n") == pytest.approx(4.4)
+    for text in ("", "set ::hit_input_delay 4.4\nset ::hit_input_delay 4.5\n",
+                 "set ::hit_input_delay 4.4ns\n", "set ::hit_input_delay -1\n"):
+        with pytest.raises(timing.TimingError):
+            timing.sdc_delay(text)
+
+
 def test_output_of_a_hit_that_moves_twice_fails():
     text = recorded("spice_tt.txt")
     line = edge_line(text, 0, "1000")
@@ -254,6 +277,9 @@ def test_deck_loads_every_hit_with_its_routed_pin():
     text = bench.deck([".include header.spice", ".include cells.spice"], routed, 200e-12)
     assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
     assert ".csparam tstep = 2.0000e-10" in text
+    assert ".csparam first = 0" in text and ".csparam last = 2" in text
+    fall = bench.deck([".include header.spice"], routed, 200e-12, direction=1)
+    assert ".csparam first = 1" in fall and ".csparam last = 2" in fall
     for bit, load in enumerate(routed):
         assert f".param route{bit} = {load:.4f}f" in text
         assert re.search(rf"^ch{bit}\s+h{bit}\s+0 \{{cload \+ route{bit}\}}$", text, re.MULTILINE)

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 
 # hit input delay in ns: the bank's decision at ss_hot, 4.338 ns in the
-# timing bench, rounded up, and never below the 4.0 ns budget. The
-# timing bench sets ::hit_input_delay to each corner's own decision
-# before reading this file.
+# timing bench, rounded up, above the 4.0 ns that the block's limits
+# require at least. The timing bench holds every corner's decision to
+# it, and times each corner with its own decision by setting
+# ::hit_input_delay before it reads this file.
 if {![info exists ::hit_input_delay]} {
     set ::hit_input_delay 4.4
 }

@@ -170,6 +170,11 @@ def decision_times(name, edges, trip_uv):
         times.append(edge)
     if len(edges) != len(OVERDRIVES_UV):
         raise TimingError(f"{name}: {len(edges)} timed cycles, {len(OVERDRIVES_UV)} expected")
+    # tau holds only if one unit is the latest in both cycles. Another
+    # unit that is later at 1 mV alone would shorten tau and the bound.
+    if times[0]["latest"] != times[1]["latest"]:
+        raise TimingError(f"{name}: unit {times[0]['latest']:g} is the latest at 1 mV and unit "
+                          f"{times[1]['latest']:g} at 0.1 mV")
     timing = Direction(name, times[0]["last_ps"], times[1]["last_ps"])
     # A tau that is not positive means hit moved before the latch had
     # resolved, and its bound would read low.
@@ -266,12 +271,29 @@ def total(slack_ns):
     return PERIOD_NS - slack_ns
 
 
+SDC_DELAY = re.compile(r"^\s*set\s+::hit_input_delay\s+(\S+)\s*$", re.MULTILINE)
+
+
+def sdc_delay(text):
+    """The hit input delay that the logic is signed off with, ns."""
+    found = SDC_DELAY.findall(text)
+    if len(found) != 1:
+        raise TimingError(f"{len(found)} settings of hit_input_delay in the SDC, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise TimingError(f"hit_input_delay is not a number: {found[0]}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise TimingError(f"hit_input_delay is {found[0]}")
+    return value
+
+
 def decision(sides_found):
     rise, fall = sides_found
     return slower(rise.timing, fall.timing)
 
 
-def figures(sides_found, routed, logic):
+def figures(sides_found, routed, logic, signed_ns):
     """Printed figures, the row's first, then the details."""
     rise, fall = sides_found
     worst = decision(sides_found)
@@ -279,6 +301,7 @@ def figures(sides_found, routed, logic):
     values = {
         "total_ns":       total(slack_ns),
         "decision_ns":    worst.bound_ps/1e3,
+        "hit_margin_ns":  signed_ns - worst.bound_ps/1e3,
         "tau_ps":         worst.tau_ps,
         "rise_bound_ns":  rise.timing.bound_ps/1e3,
         "fall_bound_ns":  fall.timing.bound_ps/1e3,

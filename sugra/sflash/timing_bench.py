@@ -87,23 +87,38 @@ def openroad(folder, name, corner, input_ns=None):
 # Bank
 # ------------------------------------------------------------------
 
-def deck(includes, routed, tstep):
+def deck(includes, routed, tstep, direction=None):
     text = DECK.read_text().splitlines()
-    parameters = [f".csparam tstep = {tstep:.4e}"]
+    first, last = (0, 2) if direction is None else (direction, direction + 1)
+    parameters = [f".csparam tstep = {tstep:.4e}",
+                  f".csparam first = {first}",
+                  f".csparam last = {last}"]
     parameters += [f".param route{bit} = {load:.4f}f" for bit, load in enumerate(routed)]
     return "\n".join([text[0], *includes, *parameters, *text[1:]]) + "\n"
 
 
 def spice(folder, includes, routed, tstep):
-    path = folder / "timing.sp"
-    path.write_text(deck(includes, routed, tstep))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / "timing.log").write_text(output)
-    if result.returncode != 0 or ERROR.search(output):
-        raise BenchError(f"ngspice failed, see {folder / 'timing.log'}")
-    return output
+    # The two directions are independent transients, each on one
+    # thread, and run side by side to halve the bench's time.
+    runs = []
+    for direction, name in enumerate(timing.DIRECTIONS):
+        path = folder / f"timing_{name}.sp"
+        path.write_text(deck(includes, routed, tstep, direction))
+        runs.append((folder / f"timing_{name}.log",
+                     subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                      stdin=subprocess.DEVNULL, text=True)))
+    outputs = []
+    failed = []
+    for log, process in runs:
+        output, _ = process.communicate()
+        log.write_text(output)
+        outputs.append(output)
+        if process.returncode != 0 or ERROR.search(output):
+            failed.append(str(log))
+    if failed:
+        raise BenchError(f"ngspice failed, see {', '.join(failed)}")
+    return "".join(outputs)
 
 
 # ------------------------------------------------------------------
@@ -115,7 +130,7 @@ def run(folder, includes, corner, tstep=TSTEP):
     sides = timing.sides(spice(folder, includes, routed, tstep))
     decision_ns = round(timing.decision(sides).bound_ps/1e3, 4)
     logic = timing.setup(openroad(folder, "setup", corner, decision_ns), decision_ns)
-    return timing.figures(sides, routed, logic)
+    return timing.figures(sides, routed, logic, timing.sdc_delay(SDC.read_text()))
 
 
 def main(argv=None):
