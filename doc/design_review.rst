@@ -826,16 +826,19 @@ that covers each.
      - hit_margin; test_margin_to_the_logic_constraint,
        test_constraint_read_from_the_sdc
      - fixed
-
-The CI run of commit d536be5 added one more case, which the table
-leaves out because it came from the run and not from the reviewer. The
-half_tail fault ran its timing bench at one corner after another on one
-core, and at ff_cold the patched bank's operating point failed gmin and
-source stepping under signoff's ngspice settings, so that corner ran
-past 20 minutes and CI past its 60. The fault is planted at release
-only, and the bench now runs its two directions as two ngspice runs
-side by side, which took the tt run from about 6 to 3.8 minutes with
-the same figures.
+   * - 23
+     - In the CI run of commit d536be5 the half_tail fault ran its
+       timing bench at one corner after another on one core. At
+       ff_cold the patched bank's operating point failed gmin and
+       source stepping under signoff's ngspice settings, that corner
+       ran past 20 minutes and CI past its 60, and the pending row
+       listed the fault's error as open.
+     - The fault is planted at release only and its pending row is
+       gone. The bench runs its two directions as two ngspice runs
+       side by side, which took the tt run from about 6 to 3.8 minutes
+       with the same figures.
+     - ``make release``; the CI stage times
+     - open: the operating point at ff_cold is not mended
 
 The reviewer also recomputed, and found sound, the tau and bound of
 the recorded tt run, the bisection's replay (16 passes, 1.53 µV wide),
