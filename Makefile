@@ -2,6 +2,11 @@
 # Makefile    Sugra layouts, netlists, tests and sign-off
 # ------------------------------------------------------------------
 
+# kit and flow where the machine image puts them, as .ci/run does
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
 PYTHON   ?= python3
 VENV     := .venv
 # the tree's own sugra comes first, also in a copy made for a fault
@@ -134,7 +139,8 @@ signoff: all
 	done
 
 # outside CI: the release bars and the faults marked release = true,
-# of which the two bank catches take about 180 bank runs
+# of which the two ramp catches take about 180 bank runs and the
+# half_tail_bank catch three timing runs
 release: all
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); \

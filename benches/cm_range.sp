@@ -6,6 +6,14 @@ unit trip point and decision time against vref
 .param vref   = 0.9
 .param preset = 50m
 
+* The steps run from vref_from to vref_to, 0.1 V apart. The defaults
+* give the whole sweep, and vref_from = vref_to = 0.9 the operating
+* level alone.
+.param vref_from = 0.5
+.param vref_to   = 1.4
+.csparam level_from = {vref_from}
+.csparam level_to   = {vref_to}
+
 * ------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------
@@ -38,7 +46,8 @@ chit1 hit1 0 15f
 * ------------------------------------------------------------------
 * Sweep of vref
 * ------------------------------------------------------------------
-* Each step prints one cm_step line, which the post script reads.
+* The run prints one cm_sweep line with its ends, then one cm_step
+* line a step, which the post script reads.
 * The bisection runs to 1 uV, so that the 0.1 mV overdrive of the
 * timed cycles is exact to 1%.
 
@@ -53,9 +62,14 @@ let presets    = vector(2)*0
 compose previous   values 0 1
 compose overdrives values 1m 0.1m
 
+echo cm_sweep vref_from $&level_from vref_to $&level_to
 let step = 0
 while step lt 10
   let level = (5 + step)/10
+  let step = step + 1
+  if level lt level_from - 0.05 or level gt level_to + 0.05
+    continue
+  end
   alter vref  dc = level
   alter vlow  dc = level - preset
   alter vhigh dc = level + preset
@@ -158,7 +172,6 @@ while step lt 10
   let rise_0p1mv_ps = times[2]
   let fall_0p1mv_ps = times[3]
   echo cm_step vref $&level trip_prev0_mv $&trip_prev0_mv trip_prev1_mv $&trip_prev1_mv rise_1mv_ps $&rise_1mv_ps rise_0p1mv_ps $&rise_0p1mv_ps fall_1mv_ps $&fall_1mv_ps fall_0p1mv_ps $&fall_0p1mv_ps preset_errors $&preset_errors bracket_errors $&bracket_errors timing_errors $&timing_errors
-  let step = step + 1
 end
 .endc
 

@@ -13,7 +13,10 @@ bank decision time from the clk pin with the routed hit load
 .csparam level    = {vref}
 .csparam preset_v = {preset}
 
-.options noinit
+* KLU finds the matrix singular at the first step from uic, at a latch
+* node of an edge dummy, where the sparse solver does not. A 1e15 ohm
+* shunt on every node, at most 2 fA, lets it start.
+.options noinit rshunt=1e15
 
 * ------------------------------------------------------------------
 * Supplies and clock
@@ -105,12 +108,16 @@ ch30 h30 0 {cload + route30}
 * cycles is exact to 1%.
 *
 * The transient stops at the end of every pair, where the next trial
-* level is set, and resumes. One operating point serves every trial,
-* since the bank's costs about as much as a whole pair. A stop on
-* time gt, deleted once met, is used because one on time eq is missed
-* whenever no timepoint falls on the instant. ngspice prints "Too many
-* iterations without convergence" at the first stop, after the gmin
-* stepping of the operating point, and the transient goes on.
+* level is set, and resumes. A stop on time gt, deleted once met, is
+* used because one on time eq is missed whenever no timepoint falls on
+* the instant.
+*
+* The transient starts from every node at 0 V (uic) and solves no
+* operating point. The latches hold either state while clk is low, and
+* with one tail finger of two the bank's operating point at ff_cold
+* failed gmin and source stepping, after which ngspice's transient
+* operating point ran for over 20 minutes. clk is low for the first
+* 1 ns, which precharges every unit before the preset cycle.
 
 .control
 set num_threads=1
@@ -154,7 +161,7 @@ while direction lt last
     let at = pair*span
     stop when time gt $&at
     if origin eq 0
-      tran 2p $&tstop 0 $&tstep
+      tran 2p $&tstop 0 $&tstep uic
     else
       resume
     end
@@ -246,13 +253,13 @@ while direction lt last
       meas tran buffer_edge when v(xbank.clkb)=$&half rise=1 from=$&window_from to=$&window_to
       let unit = 0
       while unit lt units
-        meas tran first when v(h$&unit)=$&half cross=1 from=$&window_from to=$&window_to
-        meas tran last when v(h$&unit)=$&half cross=last from=$&window_from to=$&window_to
-        if last - first gt 1p
+        meas tran hit_first when v(h$&unit)=$&half cross=1 from=$&window_from to=$&window_to
+        meas tran hit_last when v(h$&unit)=$&half cross=last from=$&window_from to=$&window_to
+        if hit_last - hit_first gt 1p
           let glitches = glitches + 1
         end
-        if (last - clk_edge)*1e12 gt last_ps
-          let last_ps = (last - clk_edge)*1e12
+        if (hit_last - clk_edge)*1e12 gt last_ps
+          let last_ps = (hit_last - clk_edge)*1e12
           let latest = unit
         end
         let unit = unit + 1

@@ -56,8 +56,7 @@ DEVICES = {
     "M12": "buffer_p",   "M14": "buffer_p",
     "M15": "sr_n",       "M16": "sr_n",       "M19": "sr_n",     "M20": "sr_n",
     "M17": "sr_p",       "M18": "sr_p",       "M21": "sr_p",     "M22": "sr_p",
-    "M23": "out_n",      "M25": "out_n",
-    "M24": "out_p",      "M26": "out_p",
+    "M23": "out_n",      "M24": "out_p",
 }
 
 # the sweep of cm_range.sp, cut to the one vref step at 0.9 V

@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
@@ -44,6 +45,68 @@ def tables(runs, corner, vdd, samples=SAMPLES):
 
 def offsets(ramps):
     return np.array([ramp.rising_trips(item).points - VREF for item in ramps])
+
+
+# ------------------------------------------------------------------
+# Trend along the row
+# ------------------------------------------------------------------
+# Column k of the offsets is hit[k], the k-th active unit from the left
+# end of the row (bank.py labels hit[bit] in x order), so the column
+# index is the unit's place.
+
+@dataclass
+class Trend:
+    slope: float             # mV per unit place
+    error: float             # standard error of the slope, mV per place
+    intercept: float         # at place 0, mV
+    points: int
+
+    @property
+    def t(self):
+        if self.error > 0:
+            return self.slope / self.error
+        return 0.0 if self.slope == 0 else math.copysign(math.inf, self.slope)
+
+
+def line(places, values):
+    """Ordinary least squares of values against places, the error from n - 2 degrees of freedom."""
+    places, values = np.asarray(places, dtype=float), np.asarray(values, dtype=float)
+    count = len(values)
+    centred = places - places.mean()
+    spread = float(np.sum(centred ** 2))
+    if count < 3 or spread == 0:
+        raise ReportError(f"a line through {count} offsets at {len(np.unique(places))} places "
+                          f"has no standard error, at least 3 offsets at 2 places are needed")
+    slope = float(np.sum(centred * values) / spread)
+    intercept = float(values.mean() - slope * places.mean())
+    residuals = values - intercept - slope * places
+    error = math.sqrt(float(np.sum(residuals ** 2)) / (count - 2) / spread)
+    return Trend(slope=slope, error=error, intercept=intercept, points=count)
+
+
+def row_offsets(values):
+    """The offsets (V) as banks by places, checked."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.size == 0:
+        raise ReportError(f"offsets of shape {values.shape} are not banks by units")
+    if not np.all(np.isfinite(values)):
+        raise ReportError(f"{np.count_nonzero(~np.isfinite(values))} offsets are not finite")
+    return values
+
+
+def trend(values):
+    """Slope of every unit's offset against its place, over all banks, in mV."""
+    values = row_offsets(values)
+    places = np.broadcast_to(np.arange(values.shape[1]), values.shape)
+    return line(places.ravel(), values.ravel() * 1e3)
+
+
+def place_trend(values):
+    """Slope of the mean offset of each place, in mV. With every place
+    in every bank it is the slope of trend; its error is read from the
+    scatter of the place means about the line."""
+    values = row_offsets(values)
+    return line(np.arange(values.shape[1]), values.mean(axis=0) * 1e3)
 
 
 # ------------------------------------------------------------------
@@ -96,6 +159,28 @@ def histogram(values, edges, path, title):
     return mean, sigma
 
 
+def trend_figure(values, result, path, title):
+    values = row_offsets(values) * 1e3
+    banks, units = values.shape
+    places = np.arange(units)
+    # banks side by side within a place, so that equal trip points stay apart
+    shift = (np.arange(banks) - (banks - 1) / 2) * (0.5 / banks)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot((places[None, :] + shift[:, None]).ravel(), values.ravel(), ".",
+              markersize=2, color="0.6", label=f"{values.size} units, {banks} banks side by side")
+    axes.plot(places, values.mean(axis=0), "o", markersize=4, color="black",
+              label=f"mean of the {banks} banks at each place")
+    ends = np.array([-0.5, units - 0.5])
+    axes.plot(ends, result.intercept + result.slope * ends, color="tab:blue",
+              label=f"least squares, slope {result.slope:+.3f} +- {result.error:.3f} mV per place")
+    low, high = float(values.min()), float(values.max())
+    # headroom for the legend above the units
+    axes.set_ylim(low - 0.05 * (high - low), high + 0.45 * (high - low))
+    axes.set_xlim(ends)
+    save(figure, axes, "place in the row, hit bit", "offset (mV)", title, path)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sugra.report")
     parser.add_argument("--runs", type=Path, default=RUNS, help="bank_ramp runs of signoff")
@@ -115,12 +200,19 @@ def main(argv=None):
     values = offsets(ramps)
     mean, sigma = histogram(values, ramps[0].up_vin - VREF, args.out / "sflash_offsets.png",
                             f"bank_ramp, {args.corner} samples 1 to {len(ramps)}, {args.run}")
+    row = trend_figure(values, trend(values), args.out / "sflash_offset_trend.png",
+                       f"bank_ramp, {args.corner} samples 1 to {len(ramps)}, {args.run}")
+    places = place_trend(values)
     means = values.mean(axis=1) * 1e3
     sigmas = values.std(axis=1, ddof=1) * 1e3
     print(f"fit of sample 1: sigma {result.sigma * 1e3:.3f} mV, centre {result.centre * 1e3:+.3f} mV")
     print(f"{values.size} units: mean {mean:+.3f} mV, sigma {sigma:.3f} mV")
     print(f"bank sigma {sigmas.min():.3f} to {sigmas.max():.3f} mV, "
           f"bank mean {means.min():+.3f} to {means.max():+.3f} mV")
+    print(f"trend over {row.points} units: slope {row.slope:+.4f} mV per place, "
+          f"standard error {row.error:.4f} mV, t {row.t:+.2f}, intercept {row.intercept:+.3f} mV")
+    print(f"trend of the {places.points} place means: slope {places.slope:+.4f} mV per place, "
+          f"standard error {places.error:.4f} mV, t {places.t:+.2f}")
 
 
 if __name__ == "__main__":

@@ -194,13 +194,13 @@ def test_estimate_of_round_nodes():
     # vdd, C times activity in fF: dn1 and dn2 1*(1 + 1), outp and outn
     # 0.5*(3 + 3), set and rst 0.5*(2 + 2), q and qb 0.5*(4.5 + 4.5)
     # with the 0.5 fF between them on both, x1 and x2 0.25*(1 + 1), hit
-    # and hitb 0.5*(2 + 2), tail 0.25*(4 + 1) with X0's junction of
-    # 0.2 + 0.5 + 0.3 fF, load 0.5*15: 22.75 fF, 40.95 fC at 1.8 V
+    # 0.5*2, tail 0.25*(4 + 1) with X0's junction of 0.2 + 0.5 + 0.3 fF,
+    # load 0.5*15: 21.75 fF, 39.15 fC at 1.8 V
     # clk: X0's gate 10*1*0.15 + 2*0.2*1 = 1.9 fF and 2.1 fF of wiring,
     # 4 fF, 7.2 fC
     found = shares(node_capacitance(read_netlist(UNIT), ROUND))
     charge = totals(found, 1.8)
-    assert charge["vdd"] == pytest.approx(40.95, rel=1e-12)
+    assert charge["vdd"] == pytest.approx(39.15, rel=1e-12)
     assert charge["clk"] == pytest.approx(7.2, rel=1e-12)
     assert found["tail"].capacitance == pytest.approx(5e-15, rel=1e-12)
     assert found["hit_load"].charge(1.8) == pytest.approx(13.5e-15, rel=1e-12)

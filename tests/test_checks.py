@@ -396,7 +396,7 @@ def test_gate_off_the_diffusion_end_fails(tmp_path):
 
 
 def test_unit_has_no_matched_row(unit_gds):
-    result = passed(dummies.check(unit_gds), "no matched row", "28 transistor(s)")
+    result = passed(dummies.check(unit_gds), "no matched row", "26 transistor(s)")
     assert result.cell == "sflash_unit"
 
 

@@ -2,10 +2,14 @@
 # test_cm_range.py    common-mode range arithmetic
 # ------------------------------------------------------------------
 
+import re
+import tomllib
+
 import pytest
 
-from sugra.analysis.cm_range import (LEVELS, CmRangeError, Direction, figures, main,
-                                     parse, parse_line, slower)
+from sugra import ROOT
+from sugra.analysis.cm_range import (LEVELS, OPERATING, CmRangeError, Direction, figures,
+                                     main, parse, parse_line, slower)
 
 # With t(0.1 mV) - t(1 mV) = 50 ps the bound is t(1 mV) + 300 ps,
 # since ln(10^6) / ln(10) = 6.
@@ -19,11 +23,21 @@ def step_line(vref, trips=(-0.7, -0.7), rise=FAST, fall=(520.0, 570.0), errors=(
             f" preset_errors {errors[0]} bracket_errors {errors[1]} timing_errors {errors[2]}")
 
 
-def sweep(**changes):
+def run_line(first, last):
+    return f"cm_sweep vref_from {first} vref_to {last}"
+
+
+def sweep(levels=LEVELS, header=None, **changes):
     lines = ["ngspice output before the sweep", "supply = 1.8"]
-    for level in LEVELS:
+    if header is not None:
+        lines.append(header)
+    for level in levels:
         lines.append(step_line(level, **changes.get(f"{level:.1f}", {})))
     return "\n".join(lines) + "\n"
+
+
+def operating(**changes):
+    return sweep(levels=(OPERATING,), header=run_line(0.9, 0.9), **changes)
 
 
 def range_of(text):
@@ -205,26 +219,52 @@ def test_step_off_the_sweep_fails():
         parse(sweep() + step_line(0.95) + "\n")
 
 
-@pytest.mark.parametrize("garble", [
-    lambda line: line.replace("rise_1mv_ps 500.0", "rise_1mv_ps 5OO.0"),
-    lambda line: line.replace(" timing_errors 0", ""),
-    lambda line: line.replace("trip_prev0_mv", "trip_prev2_mv"),
-    lambda line: line + " extra 1",
-    lambda line: line.replace("fall_1mv_ps 520.0", "fall_1mv_ps nan"),
-    lambda line: line.replace("preset_errors 0", "preset_errors 0.5"),
-    lambda line: line[:40],
-])
-def test_garbled_line_fails(tmp_path, capsys, garble):
-    lines = sweep().splitlines()
-    index = next(i for i, line in enumerate(lines) if "vref 0.9 " in line)
+def garbled(text, garble):
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("cm_step vref 0.9 "))
     lines[index] = garble(lines[index])
-    text = "\n".join(lines) + "\n"
-    with pytest.raises(CmRangeError):
+    return "\n".join(lines) + "\n"
+
+
+def refused(tmp_path, capsys, text, match=None):
+    """A run that both the parser and the command refuse."""
+    with pytest.raises(CmRangeError, match=match):
         parse(text)
     log = tmp_path / "run.log"
     log.write_text(text)
     assert main([str(log)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+GARBLES = [
+    lambda line: line.replace("rise_1mv_ps 500.0", "rise_1mv_ps 5OO.0"),
+    lambda line: line.replace(" timing_errors 0", ""),
+    lambda line: line.replace("trip_prev0_mv", "trip_prev2_mv"),
+    lambda line: line + " extra 1",
+    lambda line: line.replace("fall_1mv_ps 520.0", "fall_1mv_ps nan"),
+    lambda line: line.replace("fall_1mv_ps 520.0", "fall_1mv_ps inf"),
+    lambda line: line.replace("preset_errors 0", "preset_errors 0.5"),
+    lambda line: line[:40],
+]
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+@pytest.mark.parametrize("run", [lambda: sweep(), lambda: operating()], ids=["sweep", "operating"])
+def test_garbled_line_fails(tmp_path, capsys, run, garble):
+    refused(tmp_path, capsys, garbled(run(), garble))
+
+
+def test_whole_sweep_missing_a_step_under_its_sweep_line_fails():
+    text = sweep(levels=[level for level in LEVELS if level != 0.5], header=run_line(0.5, 1.4))
+    with pytest.raises(CmRangeError, match="no step at vref 0.5 V"):
+        parse(text)
+
+
+def test_whole_sweep_with_a_garbled_step_under_its_sweep_line_fails():
+    text = sweep(header=run_line(0.5, 1.4)).replace("vref 1.1 trip_prev0_mv -0.7",
+                                                    "vref 1.1 trip_prev0_mv -O.7")
+    with pytest.raises(CmRangeError, match="not a number"):
+        parse(text)
 
 
 def test_timed_step_with_zero_time_fails():
@@ -240,3 +280,118 @@ def test_no_log_named_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main([]) == 2
 
+
+# ------------------------------------------------------------------
+# Operating level alone
+# ------------------------------------------------------------------
+# unit_decision runs the deck from vref_from = vref_to = 0.9 V, which
+# prints one cm_sweep line and the one step.
+
+def test_operating_level_alone_gives_its_decision(tmp_path, capsys):
+    values = range_of(operating())
+    assert values["decision_ns_at_0p9"] == pytest.approx(0.82)
+    assert values["untripped_steps"] == 0
+    assert values["untimed_steps"] == 0
+    assert not {"cm_empty", "cm_low_v", "cm_high_v"} & set(values)
+
+    log = tmp_path / "run.log"
+    log.write_text(operating())
+    assert main([str(log)]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert "decision_ns_at_0p9 = 0.8200" in output
+    assert not [line for line in output if line.startswith("cm_")]
+
+
+def test_whole_sweep_under_its_sweep_line():
+    values = range_of(sweep(header=run_line(0.5, 1.4)))
+    assert values["cm_low_v"] == pytest.approx(0.5)
+    assert values["cm_high_v"] == pytest.approx(1.4)
+    assert values["decision_ns_at_0p9"] == pytest.approx(0.82)
+
+
+@pytest.mark.parametrize("fall, printed", [((3200.1, 3250.1), "3.5001"),
+                                           ((3199.9, 3249.9), "3.4999")])
+def test_operating_level_either_side_of_the_share(tmp_path, capsys, fall, printed):
+    log = tmp_path / "run.log"
+    log.write_text(operating(**{"0.9": {"fall": fall}}))
+    assert main([str(log)]) == 0
+    assert f"decision_ns_at_0p9 = {printed}" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("rise, fall", [((700.0, 750.0), (500.0, 550.0)),
+                                        ((500.0, 550.0), (700.0, 750.0))])
+def test_operating_level_takes_the_slower_direction(rise, fall):
+    values = range_of(operating(**{"0.9": {"rise": rise, "fall": fall}}))
+    assert values["decision_ns_at_0p9"] == pytest.approx(1.0)
+
+
+def test_operating_level_untimed_prints_no_decision():
+    values = range_of(operating(**{"0.9": {"errors": (0, 0, 1)}}))
+    assert "decision_ns_at_0p9" not in values
+    assert values["untimed_steps"] == 1
+
+
+def test_operating_level_missing_its_step_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, sweep(levels=(), header=run_line(0.9, 0.9)), "no step at vref 0.9 V")
+
+
+def test_operating_level_with_another_step_fails():
+    text = sweep(levels=(0.9, 1.0), header=run_line(0.9, 0.9))
+    with pytest.raises(CmRangeError, match="outside the run"):
+        parse(text)
+
+
+def test_operating_step_without_a_sweep_line_is_a_short_sweep():
+    with pytest.raises(CmRangeError, match="no step at vref 0.5 V"):
+        parse(sweep(levels=(OPERATING,)))
+
+
+def test_operating_step_under_the_whole_sweep_line_fails():
+    with pytest.raises(CmRangeError, match="no step at vref 0.5 V"):
+        parse(sweep(levels=(OPERATING,), header=run_line(0.5, 1.4)))
+
+
+@pytest.mark.parametrize("header", [
+    run_line(0.8, 0.8),
+    run_line(1.0, 1.0),
+    run_line(0.5, 0.9),
+    run_line(0.9, 1.4),
+    run_line(1.4, 0.5),
+    "cm_sweep vref_from 0.9",
+    "cm_sweep vref_from 0.9 vref_to 0.9 extra 1",
+    "cm_sweep vref_to 0.9 vref_from 0.9",
+    "cm_sweep vref_from O.9 vref_to 0.9",
+    "cm_sweep vref_from nan vref_to nan",
+])
+def test_garbled_or_other_sweep_line_fails(header):
+    with pytest.raises(CmRangeError):
+        parse(sweep(levels=(OPERATING,), header=header))
+
+
+def test_two_sweep_lines_fail():
+    text = operating().replace(run_line(0.9, 0.9), run_line(0.9, 0.9) + "\n" + run_line(0.9, 0.9))
+    with pytest.raises(CmRangeError, match="2 sweep lines"):
+        parse(text)
+
+
+# ------------------------------------------------------------------
+# Deck and row
+# ------------------------------------------------------------------
+
+def deck_parameter(name):
+    text = (ROOT / "benches" / "cm_range.sp").read_text()
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    assert len(found) == 1, name
+    return float(found[0])
+
+
+def test_deck_defaults_give_the_whole_sweep():
+    assert (deck_parameter("vref_from"), deck_parameter("vref_to")) == (LEVELS[0], LEVELS[-1])
+
+
+def test_decision_row_runs_the_operating_level_alone():
+    with open(ROOT / "signoff" / "sflash.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    assert rows["unit_decision"]["at"] == {"vref_from": OPERATING, "vref_to": OPERATING}
+    for name in ("cm_low", "cm_high"):
+        assert "at" not in rows[name]

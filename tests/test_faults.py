@@ -82,6 +82,26 @@ def test_patch_applies_to_the_tree(patch):
     assert run.returncode == 0, run.stdout + run.stderr
 
 
+# A hunk that lands with an offset or fuzz may land on other lines once
+# the file moves again, so every patch must apply exactly.
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.stem)
+def test_patch_applies_without_offset_or_fuzz(patch):
+    run = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(patch)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"offset|fuzz", run.stdout + run.stderr, re.IGNORECASE)
+
+
+def test_patch_with_an_offset_is_found(tmp_path):
+    text = (FAULTS / "ring_gap.patch").read_text()
+    moved = tmp_path / "moved.patch"
+    moved.write_text(re.sub(r"^@@ -(\d+),", lambda match: f"@@ -{int(match.group(1)) + 3},",
+                            text, count=1, flags=re.MULTILINE))
+    run = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(moved)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert re.search(r"offset", run.stdout, re.IGNORECASE)
+
+
 def test_garbled_patch_does_not_apply(tmp_path):
     text = (FAULTS / "latch_stub.patch").read_text()
     garbled = tmp_path / "garbled.patch"
@@ -146,6 +166,26 @@ def test_half_tail_drops_one_finger_in_sizes_and_schematic(tmp_path):
     assert fingers["M0"] == (pytest.approx(after["w"]), 1)
     others = {name: value for name, value in fingers.items() if name != "M0"}
     assert others == {name: original[name] for name in others}
+
+
+def fault_entries():
+    with open(ROOT / "signoff" / "sflash.toml", "rb") as handle:
+        return {entry["name"]: entry for entry in tomllib.load(handle)["fault"]}
+
+
+def test_half_tail_is_caught_in_ci_on_the_unit_and_at_release_on_the_bank():
+    entries = fault_entries()
+    unit, bank = entries["half_tail"], entries["half_tail_bank"]
+    assert unit["patch"] == bank["patch"] == "tests/faults/half_tail.patch"
+    assert unit["fails"] == "spec:unit_decision"
+    assert not unit.get("release", False)
+    assert bank["fails"] == "spec:hit_margin"
+    assert bank["release"] is True
+    assert "sflash_bank" not in unit["build"]
+    for target in ("build/gds/sflash_unit.gds", "build/netlist/sflash_unit.spice"):
+        assert target in unit["build"].split()
+    for target in ("build/gds/sflash_bank.gds", "build/netlist/sflash_bank.spice"):
+        assert target in bank["build"].split()
 
 
 def test_half_tail_is_drawn(tmp_path, device_folder):

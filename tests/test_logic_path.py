@@ -495,9 +495,9 @@ def test_routed_path_agrees_with_opensta_at_tt(routed):
     assert agrees(routed["logic_ratio"])
 
 
-# The kit's SPICE netlist has no diffusion areas, and its path ran at
-# 0.83 of OpenSTA's on the block of commit d536be5.
-@pytest.mark.xfail(strict=True, reason="the kit's SPICE netlist of the cells has no diffusion "
-                                       "areas or cell wiring, and runs fast of the Liberty")
+# The kit's SPICE netlist has no diffusion areas and runs fast of the
+# Liberty. Its path ran at 0.83 of OpenSTA's on the block of commit
+# d536be5, a miss, and at 0.86 on the block routed with hit at 4.3 ns,
+# 0.01 inside the band.
 def test_routed_path_on_the_kit_netlist_agrees_at_tt(routed):
     assert agrees(routed["logic_ratio_kit"])

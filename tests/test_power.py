@@ -84,11 +84,11 @@ def test_kit_with_bins_apart_fails(kit_copy):  # noqa: F811
 def test_bank_estimate():
     # a C in fF: clkb 1*10, clkn 1*2, dn 1*(1 + 1), out 0.5*(3 + 3),
     # set and rst 0.5*(2 + 2), q and qb 0.5*(4.5 + 4.5) with the 0.5 fF
-    # between them on both, x 0.25*(1 + 1), hit and hitb 0.5*(2 + 2),
-    # tail 0.25*4, load 0.5*15, 34.5 fF in all; clk and net_1_5_2 hold
-    # no activity. 34.5 fF * 1.8^2 V^2 * 100 MHz = 11.178 uW
+    # between them on both, x 0.25*(1 + 1), hit 0.5*2, tail 0.25*4,
+    # load 0.5*15, 33.5 fF in all; clk and net_1_5_2 hold no activity.
+    # 33.5 fF * 1.8^2 V^2 * 100 MHz = 10.854 uW
     total, breakdown = estimate(BANK, 1.8, 100e6, 15e-15)
-    assert total == pytest.approx(11.178, rel=1e-12)
+    assert total == pytest.approx(10.854, rel=1e-12)
     assert breakdown["latch"].wire == pytest.approx(9e-15, rel=1e-12)
     assert breakdown["clock_trunk"].power_uw == pytest.approx(10 * 0.324, rel=1e-12)
     assert breakdown["hit_loads"].power_uw == pytest.approx(7.5 * 0.324, rel=1e-12)
@@ -97,7 +97,7 @@ def test_bank_estimate():
 
 def test_load_limits():
     total, _ = estimate(BANK, 1.8, 100e6, 0.0)
-    assert total == pytest.approx(27.0 * 0.324, rel=1e-12)
+    assert total == pytest.approx(26.0 * 0.324, rel=1e-12)
     with pytest.raises(PowerError, match="load"):
         estimate(BANK, 1.8, 100e6, -1e-18)
     with pytest.raises(PowerError, match="vdd"):
@@ -170,6 +170,6 @@ def test_garbled_device_fails(tmp_path, line, message):
 
 def test_command_line(capsys, tmp_path):
     assert main([str(BANK)]) == 0
-    assert "power_uw = 11.178" in capsys.readouterr().out
+    assert "power_uw = 10.854" in capsys.readouterr().out
     assert main([str(tmp_path / "absent.spice")]) == 1
     assert "no netlist" in capsys.readouterr().err

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -298,6 +299,41 @@ def test_inverted_units_against_half_the_bank(tmp_path, inverted, refused):
     else:
         values, _ = measure(tmp_path, offsets, inverted=range(inverted))
         assert values["censored_units"] == inverted
+
+
+# A glitch at each end puts a unit at 1 on the first sample and at 0 on
+# the last, which those two samples alone read as an inverted hit
+
+def glitches(units):
+    last = len(banks.short_ramp()) - 1
+    return [("up", sample, unit) for unit in units for sample in (0, last)]
+
+
+def test_glitch_at_both_ends_keeps_the_polarity(tmp_path):
+    values, _ = measure(tmp_path, banks.drawn(4), toggles=glitches(range(16)))
+    table = loaded(tmp_path)
+    assert np.all(table.up_hits[0, :16] & ~table.up_hits[-1, :16])
+    ramp.polarity(table)
+    assert values["toggled_units"] == 16
+
+
+def test_inverted_record_with_glitches_at_both_ends_is_refused(tmp_path):
+    # 0 at the first sample and 1 at the last on every unit, 1 to 0 between
+    with pytest.raises(RampError, match="on 31 of 31 units, the hit polarity is inverted"):
+        measure(tmp_path, banks.drawn(4), toggles=glitches(range(banks.UNITS)),
+                inverted=range(banks.UNITS))
+
+
+@pytest.mark.parametrize("inverted, refused", [(15, False), (16, True)])
+def test_glitched_units_against_half_the_bank(tmp_path, inverted, refused):
+    # Every unit glitches at both ends, so the normal ones read 1 first and 0 last
+    options = dict(toggles=glitches(range(banks.UNITS)), inverted=range(inverted))
+    if refused:
+        with pytest.raises(RampError, match=f"on {inverted} of 31 units, the hit polarity"):
+            measure(tmp_path, banks.drawn(4), **options)
+    else:
+        values, _ = measure(tmp_path, banks.drawn(4), **options)
+        assert values["toggled_units"] == banks.UNITS
 
 
 def test_command_refuses_an_inverted_record():
@@ -610,6 +646,8 @@ DAMAGED = {
     "garbled value":     (replace_field(7, 9, "1.76q"), "'1.76q' is not a number"),
     "garbled vin":       (replace_field(7, 1, "0.8.6"), "vin '0.8.6'"),
     "not a number":      (replace_field(7, 9, "nan"), "not a finite value"),
+    "hit beyond the supply": (replace_field(40, 9, "17.64"),
+                              "line 41: hit7 17.64 V lies outside the supply"),
     "bad direction":     (replace_field(7, 0, "dn"), "neither up nor down"),
     "no rising ramp":    (drop_direction("up"), "come before the up samples"),
     "two samples":       (keep_samples(2), "2 up samples"),
@@ -697,6 +735,27 @@ def test_hit_threshold_at_half_vdd(level, hit):
     assert table.up_hits[0, 0] == hit
 
 
+@pytest.mark.parametrize("level, accepted", [
+    (-ramp.RAIL - 1e-4, False),
+    (-ramp.RAIL + 1e-4, True),
+    (banks.VDD + ramp.RAIL - 1e-4, True),
+    (banks.VDD + ramp.RAIL + 1e-4, False),
+])
+def test_hit_level_against_the_supply(level, accepted):
+    # hit10 of the fifth rising sample, on line 6
+    lines = good_table().splitlines()
+    fields = lines[5].split()
+    fields[12] = text = f"{level:.4f}"
+    lines[5] = " ".join(fields)
+    damaged = "\n".join(lines) + "\n"
+    if accepted:
+        table = ramp.parse(damaged, banks.VDD)
+        assert table.up_hits[4, 10] == (level > banks.VDD / 2)
+    else:
+        with pytest.raises(RampError, match=f"line 6: hit10 {re.escape(text)} V lies outside"):
+            ramp.parse(damaged, banks.VDD)
+
+
 @pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan")])
 def test_supply_must_be_positive(vdd):
     with pytest.raises(RampError, match="not a positive supply"):
@@ -732,7 +791,8 @@ def test_command_prints_the_figures(tmp_path, falling):
         assert figures[name] == pytest.approx(value, abs=1e-4)
 
 
-@pytest.mark.parametrize("name", ["missing sample", "garbled value", "missing hit", "missing header"])
+@pytest.mark.parametrize("name", ["missing sample", "garbled value", "missing hit", "missing header",
+                                  "hit beyond the supply"])
 def test_command_fails_on_a_damaged_table(tmp_path, name):
     build, message = DAMAGED[name]
     path = tmp_path / "bank_ramp.txt"

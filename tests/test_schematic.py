@@ -68,8 +68,6 @@ SECTIONS = {
     "XM22": "sr_p",
     "XM23": "out_n",
     "XM24": "out_p",
-    "XM25": "out_n",
-    "XM26": "out_p",
 }
 
 
@@ -119,7 +117,7 @@ def test_unit_netlist(tmp_path):
 
     # devices
     devices = [line.split() for line in lines if line[:1].upper() == "X"]
-    assert len(devices) == 27
+    assert len(devices) == 25
     assert sorted(device[0] for device in devices) == sorted(SECTIONS)
 
     # sizes

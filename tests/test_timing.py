@@ -324,3 +324,36 @@ def test_command_without_a_hit_edge_exits_before_any_figure(replayed, capsys):
         replayed(edited(text, edge_line(text, 0, "100") + "\n", ""))
     assert "no hit edge" in str(stop.value.code)
     assert " = " not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------
+# ngspice streams
+# ------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, errors="stop when time > 1.5e-08\n"):
+    """A stand-in that breaks a record on stdout with a message on stderr."""
+    path = tmp_path / "ngspice"
+    path.write_text("#!/usr/bin/env python3\n"
+                    "import sys\n"
+                    "sys.stdout.write('timing_pass direction 0 pass 3 ')\n"
+                    "sys.stdout.flush()\n"
+                    f"sys.stderr.write({errors!r})\n"
+                    "sys.stderr.flush()\n"
+                    "sys.stdout.write('trial_uv 812.5 wrong_presets 0 decided 31\\n')\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_stop_messages_on_stderr_leave_the_records_whole(tmp_path):
+    routed = timing.loads(recorded("loads_tt.txt"))
+    output = bench.spice(tmp_path, [], routed, 200e-12, command=fake_ngspice(tmp_path))
+    whole = "timing_pass direction 0 pass 3 trial_uv 812.5 wrong_presets 0 decided 31"
+    assert output.splitlines() == [whole, whole]
+    assert "stop when time" in (tmp_path / "timing_rise.log").read_text()
+
+
+def test_error_on_stderr_fails(tmp_path):
+    routed = timing.loads(recorded("loads_tt.txt"))
+    command = fake_ngspice(tmp_path, errors="Error: singular matrix\n")
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.spice(tmp_path, [], routed, 200e-12, command=command)

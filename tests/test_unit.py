@@ -10,7 +10,7 @@ from sugra.sflash import unit as unit_layout
 
 PAIRS = [("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"),
          ("M0a", "M0b"), ("M11", "M13"), ("M12", "M14"), ("M19", "M15"), ("M20", "M16"),
-         ("M21", "M17"), ("M22", "M18"), ("M23", "M25"), ("M24", "M26")]
+         ("M21", "M17"), ("M22", "M18")]
 PORTS = {"clk", "vin", "vref", "hit", "vdd", "vss"}
 
 
@@ -88,6 +88,14 @@ def test_long_latch_device_is_refused(tmp_path):
     sizes["latch_n"]["l"] = 0.3
     with pytest.raises(ValueError, match="latch_n"):
         unit_layout.build(sizes, path=tmp_path / "unit.gds", out=tmp_path / "devices")
+
+
+def test_output_inverter_has_no_mirror_image(built):
+    _, unit = built
+    assert {"M23", "M24"} <= set(unit.placed)
+    assert not {"M25", "M26"} & set(unit.placed)
+    assert unit.placed["M24"].diff[2] < 0
+    assert unit.placed["M23"].diff[2] < 0
 
 
 def test_crossed_nodes_sit_either_side_of_the_axis(built):

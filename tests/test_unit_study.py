@@ -96,8 +96,8 @@ def test_schematic_takes_total_width():
 def test_schematic_of_another_kind_or_missing_device_fails():
     with pytest.raises(StudyError, match="M3"):
         study.resize_schematic(SCHEMATIC, study.merge(BASE, {"latch_n": {"kind": "nfet_01v8_lvt"}}))
-    with pytest.raises(StudyError, match="M26"):
-        study.resize_schematic(SCHEMATIC.replace("{name=M26\n", "{name=MX\n"), BASE)
+    with pytest.raises(StudyError, match="M24"):
+        study.resize_schematic(SCHEMATIC.replace("{name=M24\n", "{name=MX\n"), BASE)
 
 
 def test_one_step_of_the_sweep():

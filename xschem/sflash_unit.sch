@@ -360,7 +360,7 @@ N 1300 -240 1420 -240 {lab=vdd}
 C {devices/lab_pin.sym} 1420 -240 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1260 -240 0 0 {name=l92 sig_type=std_logic lab=q}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -240 0 0 {name=M23
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -375,7 +375,7 @@ N 1620 -240 1740 -240 {lab=vss}
 C {devices/lab_pin.sym} 1740 -240 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 -240 0 0 {name=l96 sig_type=std_logic lab=qb}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M24
-W=1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -389,37 +389,7 @@ C {devices/lab_pin.sym} 1620 -350 0 1 {name=l98 sig_type=std_logic lab=hit}
 N 1620 -400 1740 -400 {lab=vdd}
 C {devices/lab_pin.sym} 1740 -400 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l100 sig_type=std_logic lab=qb}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 80 0 0 {name=M25
-W=0.5
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-N 1620 50 1620 30 {lab=hitb}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l101 sig_type=std_logic lab=hitb}
-N 1620 110 1620 130 {lab=vss}
-C {devices/lab_pin.sym} 1620 130 0 1 {name=l102 sig_type=std_logic lab=vss}
-N 1620 80 1740 80 {lab=vss}
-C {devices/lab_pin.sym} 1740 80 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 80 0 0 {name=l104 sig_type=std_logic lab=q}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -80 0 0 {name=M26
-W=1
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-N 1620 -110 1620 -130 {lab=vdd}
-C {devices/lab_pin.sym} 1620 -130 0 1 {name=l105 sig_type=std_logic lab=vdd}
-N 1620 -50 1620 -30 {lab=hitb}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l106 sig_type=std_logic lab=hitb}
-N 1620 -80 1740 -80 {lab=vdd}
-C {devices/lab_pin.sym} 1740 -80 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 -80 0 0 {name=l108 sig_type=std_logic lab=q}
 T {StrongARM latch} -60 -540 0 0 0.4 0.4 {}
 T {Buffer inverters} 580 -540 0 0 0.4 0.4 {}
 T {SR latch} 900 -540 0 0 0.4 0.4 {}
-T {Output inverters} 1540 -540 0 0 0.4 0.4 {}
+T {Output inverter} 1540 -540 0 0 0.4 0.4 {}

@@ -20,6 +20,9 @@ FIELDS = ("vref", "trip_prev0_mv", "trip_prev1_mv",
           "preset_errors", "bracket_errors", "timing_errors")
 COUNTS = ("preset_errors", "bracket_errors", "timing_errors")
 
+RUN_TAG    = "cm_sweep"
+RUN_FIELDS = ("vref_from", "vref_to")
+
 
 class CmRangeError(Exception):
     pass
@@ -126,7 +129,35 @@ def parse_line(line):
     return Step(vref, trips, rise, fall)
 
 
+def parse_run(line):
+    words = line.split()
+    if len(words) != 1 + 2*len(RUN_FIELDS) or tuple(words[1::2]) != RUN_FIELDS:
+        raise CmRangeError(f"garbled sweep line: {line.strip()}")
+    try:
+        ends = tuple(round(float(text), 3) for text in words[2::2])
+    except ValueError:
+        raise CmRangeError(f"sweep line has an end that is not a number: {line.strip()}") from None
+    if ends == (LEVELS[0], LEVELS[-1]):
+        return LEVELS
+    if ends == (OPERATING, OPERATING):
+        return (OPERATING,)
+    raise CmRangeError(f"run from vref {ends[0]} V to {ends[1]} V is neither the sweep"
+                       f" nor {OPERATING} V alone")
+
+
+def run_levels(text):
+    # A log from before the deck printed its cm_sweep line holds the
+    # whole sweep.
+    lines = [line for line in text.splitlines() if line.split()[:1] == [RUN_TAG]]
+    if not lines:
+        return LEVELS
+    if len(lines) > 1:
+        raise CmRangeError(f"{len(lines)} sweep lines in one run")
+    return parse_run(lines[0])
+
+
 def parse(text):
+    levels = run_levels(text)
     steps = {}
     for line in text.splitlines():
         if not line.strip().startswith(TAG):
@@ -135,13 +166,15 @@ def parse(text):
         level = round(step.vref, 3)
         if level not in LEVELS:
             raise CmRangeError(f"step at vref {step.vref} V is not on the sweep")
+        if level not in levels:
+            raise CmRangeError(f"step at vref {step.vref} V is outside the run")
         if level in steps:
             raise CmRangeError(f"two steps at vref {level} V")
         steps[level] = step
-    missing = [level for level in LEVELS if level not in steps]
+    missing = [level for level in levels if level not in steps]
     if missing:
         raise CmRangeError("no step at vref " + ", ".join(f"{level} V" for level in missing))
-    return [steps[level] for level in LEVELS]
+    return [steps[level] for level in levels]
 
 
 # ------------------------------------------------------------------
@@ -164,15 +197,19 @@ def common_mode_range(steps):
 
 
 def figures(steps):
+    # The range needs the whole sweep, and the operating level alone
+    # gives only the figures of its own step.
     values = {}
-    span = common_mode_range(steps)
-    if span is None:
-        values["cm_empty"] = 1
-    else:
-        values["cm_empty"] = 0
-        values["cm_low_v"], values["cm_high_v"] = span
+    levels = [round(step.vref, 3) for step in steps]
+    if levels != [OPERATING]:
+        span = common_mode_range(steps)
+        if span is None:
+            values["cm_empty"] = 1
+        else:
+            values["cm_empty"] = 0
+            values["cm_low_v"], values["cm_high_v"] = span
 
-    centre = steps[LEVELS.index(OPERATING)]
+    centre = steps[levels.index(OPERATING)]
     if centre.decision_ns is not None:
         values["decision_ns_at_0p9"] = centre.decision_ns
 

@@ -35,7 +35,7 @@ EPS0    = 8.85418e-12   # F/m, as BSIM4 takes it
 # | set_rst      | set, rst  | 0.5      | one of the two pulses                       |
 # | latch        | q, qb     | 0.5      | toggle, so each rises every other cycle     |
 # | stack        | x1, x2    | 0.25     | drop to about half supply as q or qb falls  |
-# | hit_drivers  | hit, hitb | 0.5      | follow q and qb                             |
+# | hit_driver   | hit       | 0.5      | follows qb                                  |
 # | hit_loads    | load      | 0.5      | on hit                                      |
 # | tail         | tail      | 0.25     | rises to about 0.45 V through the input     |
 # |              |           |          | pair during reset, discharged by the clock  |
@@ -65,7 +65,7 @@ UNIT = {
     "set_rst":       (("set", "rst"),    0.5),
     "latch":         (("q", "qb"),       0.5),
     "stack":         (("x1", "x2"),      0.25),
-    "hit_drivers":   (("hit", "hitb"),   0.5),
+    "hit_driver":    (("hit",),          0.5),
     "tail":          (("tail",),         0.25),
 }
 LOAD_ACTIVITY = 0.5

@@ -30,6 +30,11 @@ MARGIN_NTH   = 5          # highest n_th is N less this
 # 90 uV. A spread under 1 uV is rounding of the parsed inputs and reads 0.
 SPREAD_FLOOR = 1e-6       # V
 
+# The recorded runs settle their hits within 1 uV of a rail, and ngspice's
+# reltol allows about 2 mV at 1.8 V. A level more than 10 mV beyond a rail
+# is no settled logic level and is refused.
+RAIL = 0.010              # V
+
 
 class RampError(Exception):
     pass
@@ -61,6 +66,14 @@ def number(text, line, column):
         raise RampError(f"line {line}: {column} {text!r} is not a number") from None
     if not math.isfinite(value):
         raise RampError(f"line {line}: {column} is {text}, not a finite value")
+    return value
+
+
+def level(text, line, column, vdd):
+    value = number(text, line, column)
+    if not -RAIL <= value <= vdd + RAIL:
+        raise RampError(f"line {line}: {column} {text} V lies outside the supply, 0 to "
+                        f"{vdd} V within {RAIL * 1e3:.0f} mV")
     return value
 
 
@@ -100,7 +113,7 @@ def parse(text, vdd):
                 raise RampError(f"line {line}: the down samples come before the up samples")
             order.append(direction)
         values = [number(fields[1], line, "vin")]
-        values += [number(value, line, f"hit{index}") for index, value in enumerate(fields[2:])]
+        values += [level(value, line, f"hit{index}", vdd) for index, value in enumerate(fields[2:])]
         samples[direction].append(values)
 
     # Rising ramp
@@ -184,7 +197,19 @@ def window(ramp, vref):
 
 
 def polarity(ramp):
-    falls = np.count_nonzero(ramp.up_hits[0] & ~ramp.up_hits[-1])
+    """A unit's hit falls as vin rises when a falling step, wherever it is
+    placed on the rising ramp, disagrees with fewer of its samples than any
+    rising step. A glitch at an end costs a rising step one sample, so it
+    does not invert a unit, and a unit that holds one state ties."""
+    hits = ramp.up_hits.astype(int)
+    samples = len(hits)
+    before = np.concatenate([np.zeros((1, ramp.units), dtype=int), np.cumsum(hits, axis=0)])
+    place = np.arange(samples + 1)[:, None]
+
+    # A rising step at p disagrees with the 1s before p and the 0s from p
+    # on, a falling step with every other sample
+    rising = before + (samples - place) - (before[-1] - before)
+    falls = np.count_nonzero(samples - rising.max(axis=0) < rising.min(axis=0))
     if falls > ramp.units / 2:
         raise RampError(f"hit falls as vin rises on {falls} of {ramp.units} units, "
                         f"the hit polarity is inverted")

@@ -22,7 +22,13 @@ paint $diff
 paint li
 box values 24 24 [expr {$length - 24}] 58
 paint $contact
-box values 10 24 [expr {$length - 10}] 58
+# A side strip of a ring ends against the cross strip's contacts, so
+# it takes an inset of 0.12 um at its ends to hold ct.2 at any length.
+set inset 10
+if {[dict exists $params inset]} {
+    set inset [expr {int(round([dict get $params inset] / 0.005))}]
+}
+box values $inset 24 [expr {$length - $inset}] 58
 paint mcon
 box values 0 0 $length 82
 paint m1

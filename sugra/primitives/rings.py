@@ -6,6 +6,10 @@ from sugra import devices, tech
 
 SIDES = ("bottom", "top", "left", "right")
 
+# contacts of a side strip end this far from the cross strips, whose
+# own contacts sit 0.12 um inside their edge (ct.2, 0.19 um)
+SIDE_INSET = 0.12
+
 
 def guard_ring(canvas, kind, box, net, margin=0.4, out=None, filled=True):
     """Draw a closed tap ring around box (x1, y1, x2, y2); return ports.
@@ -23,11 +27,12 @@ def guard_ring(canvas, kind, box, net, margin=0.4, out=None, filled=True):
     up = round(y2 - y1 - 2 * width, 2)
     x2, y2 = x1 + across, y1 + up + 2 * width
 
+    side = devices.device(kind, out=out, w=up, inset=SIDE_INSET)
     strips = {
         "bottom": (devices.device(kind, out=out, w=across), (x1, y1), 0),
         "top":    (devices.device(kind, out=out, w=across), (x1, y2 - width), 0),
-        "left":   (devices.device(kind, out=out, w=up), (x1 + width, y1 + width), 1),
-        "right":  (devices.device(kind, out=out, w=up), (x2, y1 + width), 1),
+        "left":   (side, (x1 + width, y1 + width), 1),
+        "right":  (side, (x2, y1 + width), 1),
     }
     for side in SIDES:
         (name, gds), (x, y), rotation = strips[side]

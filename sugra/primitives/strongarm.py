@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# strongarm.py    StrongARM with NOR latch and output buffers
+# strongarm.py    StrongARM with NOR latch and output inverter
 # ------------------------------------------------------------------
 
 import tomllib
@@ -31,7 +31,7 @@ PAD    = 0.275   # gate pad centre outside the diffusion edge
 #   row B   nfet, gates up     M3, M4 and the set and rst inverters
 #   row C   pfet, gates down   M5, M6, the reset devices, inverters
 #   rail    vdd
-#   row D   pfet, gates up     NOR latch and output inverters
+#   row D   pfet, gates up     NOR latch and output inverter
 #   row E   nfet, gates down
 #   rail    vss
 
@@ -62,9 +62,14 @@ ROW_E = [
 
 MIRROR = {"M0a": "M0b", "M1": "M2", "M3": "M4", "M5": "M6", "M7": "M8",
           "M9": "M10", "M11": "M13", "M12": "M14", "M19": "M15", "M20": "M16",
-          "M21": "M17", "M22": "M18", "M23": "M25", "M24": "M26",
+          "M21": "M17", "M22": "M18",
           "dn1": "dn2", "outn": "outp", "set": "rst", "x2": "x1", "qb": "q",
-          "hit": "hitb", "vin": "vref"}
+          "vin": "vref"}
+
+# The output inverter has no mirror image. q and qb lie behind the set
+# and rst inverters, so a lighter q carries no memory back to the latch,
+# and a dummy on q would only cost charge.
+SINGLE = {"M23", "M24"}
 
 
 def mirrored(name):
@@ -118,7 +123,7 @@ class Unit:
         for name, section, nets, slot in row:
             x = self.packed.get(name, slot_x(slot))
             found.append((name, section, nets, -x))
-            if name == "M0a" and single:
+            if name in SINGLE or (name == "M0a" and single):
                 continue
             found.append((mirrored(name), section,
                           tuple(mirrored(net) for net in reversed(nets)), x))
@@ -436,7 +441,7 @@ class Unit:
             c.via(column, set_y, tech.MET1, tech.MET2)
 
         for low, high in (("M24", "M23"), ("M21", "M19"), ("M22", "M20"),
-                          ("M18", "M16"), ("M17", "M15"), ("M26", "M25")):
+                          ("M18", "M16"), ("M17", "M15")):
             self.column(low, high)
 
         # stacks of the NOR gates
@@ -446,7 +451,7 @@ class Unit:
 
         # qb and q: drains joined over the channel, gates crossed in it
         for high, lows, net, gates, y in (("M22", ("M20", "M19"), "qb", ("M24", "M18"), qb_y),
-                                          ("M18", ("M16", "M15"), "q", ("M22", "M26"), q_y)):
+                                          ("M18", ("M16", "M15"), "q", ("M22",), q_y)):
             x = self.strip_via(high, net, track_d, tech.MET3)
             self.strip_via(lows[0], net, track_e, tech.MET3)
             other = self.strip_via(lows[1], net, track_e)
@@ -455,16 +460,15 @@ class Unit:
             xs = [self.placed[name].gate_x() for name in gates]
             for gate in xs:
                 c.via(gate, y, tech.MET1, tech.MET2)
-            self.track(min(xs), max(xs), y)
+            self.track(min(xs + [x]), max(xs + [x]), y)
             self.up(x, y)
 
-        # hit to the top edge, hitb between its rows only
-        for high, low, net in (("M24", "M23", "hit"), ("M26", "M25", "hitb")):
-            x = self.strip_via(high, net, track_d, tech.MET3)
-            self.strip_via(low, net, track_e, tech.MET3)
-            self.riser(x, track_d, top - 0.2 if net == "hit" else track_e)
-            self.lines[net] = x
-        self.pins["hit"] = (tech.MET3, self.lines["hit"], top - 0.3)
+        # hit to the top edge
+        x = self.strip_via("M24", "hit", track_d, tech.MET3)
+        self.strip_via("M23", "hit", track_e, tech.MET3)
+        self.riser(x, track_d, top - 0.2)
+        self.lines["hit"] = x
+        self.pins["hit"] = (tech.MET3, x, top - 0.3)
 
 
 def strongarm(sizes=None, name="strongarm", out=None, parent=None, labels=True):

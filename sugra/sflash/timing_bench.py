@@ -97,7 +97,7 @@ def deck(includes, routed, tstep, direction=None):
     return "\n".join([text[0], *includes, *parameters, *text[1:]]) + "\n"
 
 
-def spice(folder, includes, routed, tstep):
+def spice(folder, includes, routed, tstep, command="ngspice"):
     # The two directions are independent transients, each on one
     # thread, and run side by side to halve the bench's time.
     runs = []
@@ -105,16 +105,20 @@ def spice(folder, includes, routed, tstep):
         path = folder / f"timing_{name}.sp"
         path.write_text(deck(includes, routed, tstep, direction))
         runs.append((folder / f"timing_{name}.log",
-                     subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
-                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                     subprocess.Popen([command, "-b", path.name], cwd=folder,
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                       stdin=subprocess.DEVNULL, text=True)))
+
+    # ngspice writes its stop messages to stderr, which on a shared pipe
+    # can split a record still in stdout's buffer, so the two are read
+    # apart and only stdout is parsed
     outputs = []
     failed = []
     for log, process in runs:
-        output, _ = process.communicate()
-        log.write_text(output)
+        output, errors = process.communicate()
+        log.write_text(output + errors)
         outputs.append(output)
-        if process.returncode != 0 or ERROR.search(output):
+        if process.returncode != 0 or ERROR.search(output) or ERROR.search(errors):
             failed.append(str(log))
     if failed:
         raise BenchError(f"ngspice failed, see {', '.join(failed)}")

@@ -15,7 +15,6 @@ Cw11 xunit[3]_q xunit[3]_qb 0.5f
 Cw12 xunit[3]_x1 vdd 1f
 Cw13 xunit[3]_x2 vdd 1f
 Cw14 hit[3] vss 2f
-Cw15 xunit[3]_hitb vss 2f
 Cw16 xunit[3]_tail vss 4f
 Cw17 net_1_5_2 vss 7f
 Cw18 vin vref 1f

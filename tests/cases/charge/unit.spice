@@ -13,7 +13,6 @@ Cw8 q qb 0.5f
 Cw9 x1 vss 1f
 Cw10 x2 vss 1f
 Cw11 hit vss 2f
-Cw12 hitb vss 2f
 Cw13 tail vss 4f
 Cw14 clk vss 2.1f
 .ends sflash_unit

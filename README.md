@@ -2,20 +2,27 @@
 
 Sugra is a Python library of analog layout primitives for the SKY130 process at 1.8 V. Release 0.1 contains the primitives and a stochastic flash, which is a digitally controlled comparator built from 31 identical StrongARM comparators whose offset spread serves as the reference, followed by a ones count and a threshold compare. Release 0.2 adds a compute-in-memory column that is read by a programmable quantizer.
 
-## 1 Building and testing
+## 1 Setting up and testing
 
-On a fresh machine, two commands are used from the repository root.
+A new checkout is set up and tested with two commands, run from the repository root.
+
+| command     | what it does                                            | needs                                     |
+|-------------|---------------------------------------------------------|-------------------------------------------|
+| `make`      | the virtual environment `.venv` is made and filled from `pyproject.toml`, every layout and netlist is built from source, and the logic block is placed and routed (3.4 minutes on a fresh checkout) | Python 3.11 with venv, access to PyPI, the tools of section 2 on `PATH`, the kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME` |
+| `make test` | pytest, the layout checks and the sign-off of every block are run side by side, each stage printing its output and time when it ends, and the open items of `signoff/pending` are listed | what `make` needs, `signoff` on `PATH`, and the folder `../shared` beside the checkout |
+
+`PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME` to `/opt/orfs/flow` in the Makefile, as in `.ci/run`, so neither has to be set on the machine image. `make test` takes about 47 minutes on 8 cores, most of it the sign-off of sflash, whose bank ramp runs 93 extracted bank simulations. The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
+
+The folder `../shared` beside the checkout holds the team's shared documents: the architecture plan, its design review, the reference paper, the style guide and, in `lock/`, the locked limits files and the locked pending list. `signoff` compares the project's copies in `signoff/` with `../shared/lock` in its lock check, so a checkout that lies elsewhere fails that check. A new issue starts with `rsync -rl --exclude pending ../shared/lock/ .`, which brings the locked files up to date.
+
+The other targets are used while designing.
 
 | command     | result                                                  |
 |-------------|---------------------------------------------------------|
-| `make`      | every layout and netlist is built from source, and the logic block is placed and routed |
 | `make logic`| the ones count and threshold compare are synthesised, placed and routed by OpenROAD-flow-scripts into `build/sflash_logic/` |
-| `make test` | pytest, the layout checks and the sign-off of every block are run side by side, and each prints its output when it ends |
 | `make sizes`| the input pair's width is solved again for its length in `designs/sflash/sizes.toml`, with a 200-sample Monte Carlo of the unit (about 23 minutes on four cores) |
 | `make wiring` | the comparator unit is extracted and the wiring capacitance of its latch, clock and drain nets is reported |
 | `make release` | sign-off with the release bars and the faults marked for release, outside CI |
-
-The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
 
 The kit is sky130A under `$PDK_ROOT`. Device cells are drawn by Magic's sky130 generators and placed with the KLayout Python module.
 
