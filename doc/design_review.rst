@@ -13,8 +13,7 @@ The sflash block feeds one input and one reference to 31 identical
 StrongARM comparator units, whose offset spread sets the reference
 levels, and compares the number of units that are set with a digital
 threshold. Each unit is a StrongARM latch whose outputs drive two matched
-inverters, a NOR SR latch and two matched output inverters, one of which
-drives hit.
+inverters, a NOR SR latch and an output inverter that drives hit.
 
 2. Review of the plan
 =====================
@@ -394,8 +393,9 @@ covers each.
        is larger than the delay a halved tail adds.
      - The tail at its knee, the one-finger tail a point of the trade
        study, and a miss kept in the pending list with both figures.
-     - half_tail fault on decision_time
-     - not built yet
+     - half_tail on unit_decision in CI, half_tail_bank on hit_margin
+       at release (section 7, finding 23)
+     - built; decision_time itself does not fail under the fault
    * - 11
      - The CI budget left out timing, kickback and half_tail, rounded
        no waves, and a time step of 50 ps would double the bank's cost.
@@ -620,9 +620,18 @@ single banks down to -20%. The likelihood fit scatters by 0.2% at most
 on ideal units. Note that on a bank whose units each change once, the
 increments of n_H are the histogram of the binned trip points, so the
 fit then differs from the units' own sigma only through the normal
-shape. The row fit_recovery therefore tests Eq. 5 and the units'
-Gaussian spread, and toggling units, which move fit_sigma_mv by about
-5% each.
+shape, and that difference is small for any spread. Finding 13 showed
+it: uniform, bimodal, Laplace and skewed banks all read within 0.1%.
+The row fit_recovery therefore does not test that the units' spread is
+Gaussian. It shows that the likelihood fit of Eq. 5 reads the bank's
+own spread back from n_H on the ramp's grid, and it fails on units that
+toggle, which move fit_sigma_mv by about 5% each. On the bank ramp, n_H
+is counted from the same hits that give the units' offsets, so a unit
+that is lost between its hit and the count cannot show there. The
+joined block adds an own row on one sample (the architecture, section
+10.1), in which n_H is read from the logic's registered count and the
+units one by one from their hits, so that a count, a wire or a register
+that loses a unit moves the fit and not the units.
 
 5.2 Solver and time step
 ------------------------
@@ -801,7 +810,9 @@ that covers each.
      - A strict xfail test on the kit's netlist lists the miss beside
        the passing test on the extracted cells.
      - test_routed_path_on_the_kit_netlist_agrees_at_tt
-     - listed miss
+     - passes on the block routed with hit at 4.3 ns, where the kit's
+       netlist reads 0.86, 0.01 inside the band; the extracted cells
+       read 1.06
    * - 20
      - OpenSTA drives hit through buf_2 with a 46 ps slew, while the
        unit's hit moves in about 240 ps into 20 fF at ss_hot, so
@@ -838,7 +849,7 @@ that covers each.
        side by side, which took the tt run from about 6 to 3.8 minutes
        with the same figures.
      - ``make release``; the CI stage times
-     - open: the operating point at ff_cold is not mended
+     - fixed in the deck (section 7, finding 23)
 
 The reviewer also recomputed, and found sound, the tau and bound of
 the recorded tt run, the bisection's replay (16 passes, 1.53 µV wide),
@@ -846,7 +857,142 @@ the routed load of each hit, the noise bench's standard error at 300
 decisions (4.1%), the patch of half_tail and the side-by-side stages,
 which share no output folder.
 
-7. Runs
+7. Fourth review
+================
+
+The plan's fourth review covered the joined block, the trimmed unit
+and release 0.2, and its five findings follow. They are numbered 22 to
+26 as the plan's review numbers them, which repeats the numbers of
+findings 22 and 23 of section 6. The table gives the fix taken and the
+test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 24 16
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 22
+     - CI runs past 60 minutes once release 0.2 lands. A deck of seven
+       extracted banks costs 35 s a cycle and 5.3 GB, so a calibration
+       with its 16 patterns costs about 40 minutes a run.
+     - The whole quantizer runs outside CI as the long form, and CI
+       runs the decomposed short form, with the weights set by initial
+       condition and one read of each pattern a run.
+     - the CI stage times of the first cim landing; the long form
+       against the short form on one sample
+     - not built yet (release 0.2)
+   * - 23
+     - half_tail could never pass a release. It was planted at release
+       only, where decision_time does not fail (9.39 ns against 10 ns),
+       and hit_margin went unused.
+     - half_tail fails unit_decision in CI, and half_tail_bank fails
+       hit_margin at release, with the SDC's hit delay at the measured
+       decision rounded up to the next 0.1 ns. decision_time still
+       does not fail under the fault (9.31 ns at ss_hot).
+     - the half_tail fault in every CI run (unit_decision 3.62 ns at
+       ss_hot against 3.5 ns); ``signoff sim`` of the timing bench on
+       the patched bank (hit_margin -0.26 ns at ss_hot)
+     - built; the release catch is not run by ``make release`` yet
+   * - 24
+     - The column was reset at the edge on which the banks decide, so
+       every k of 1 or more read as code 0.
+     - The plates return and the reset switch closes only at the
+       falling edge of the deciding phase.
+     - the interface study's settling case at three corners
+     - not built yet (release 0.2)
+   * - 25
+     - calibration_gain fails on good chips, because a bank places its
+       threshold only at one of its 31 trip points.
+     - A probability model of at least 10,000 chips that must reach 99%,
+       and a fine tap of the ladder per bank where n_th alone does not.
+     - the probability model of the release 0.2 study
+     - not built yet (release 0.2)
+   * - 26
+     - The column step followed vdd through the plate swing while the
+       ladder did not, which moved the seventh boundary by 35 mV.
+     - The plates swing between vss and vplate, the reference at the
+       top of the ladder.
+     - the column transfer bench at three corners against the ladder
+       taps
+     - not built yet (release 0.2)
+
+The operating point of finding 23 failed for the solver's sake, not
+for a floating node. The patched unit and bank have no net with fewer
+than two source or drain connections, and the patched bank differs from
+the clean one by exactly 33 tail fingers. The latches hold either state
+while clk is low, and at ff_cold gmin and source stepping both failed,
+after which ngspice's transient operating point ran for over 20
+minutes. The clean bank's operating point converged to the latches'
+midpoint, with every hit at 0.557 V. The timing deck now starts
+its transient from 0 V on every node (uic), with clk low for the first
+1 ns.
+
+7.1 Repairs in this change
+--------------------------
+
+The trim of the output stage and the repairs of finding 23 brought up
+the cases below. Each has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - The bank of the trimmed unit failed ct.2 and mcon.2 at the
+       corners of both rings. A ring's side strip ended its contacts
+       0.05 um from the cross strip, whose own contacts sit 0.12 um
+       inside its edge, so the spacing fell to 0.17 um whenever the
+       strip's length left little slack in its contact array.
+     - The contacts of a side strip end 0.12 um from its ends.
+     - drc of every ring in signoff/primitives.toml and
+       signoff/sflash.toml
+   * - 28
+     - With the trimmed unit, KLU found the timing deck's matrix
+       singular at the first step from uic, at a latch node of the
+       left edge dummy, at every corner, clean or patched. The sparse
+       solver ran the same deck, as did KLU with either dummy removed.
+     - A 1e15 ohm shunt on every node of the timing deck (rshunt), at
+       most 2 fA, with KLU kept.
+     - the timing bench at three corners on the clean and the patched
+       bank
+   * - 29
+     - ngspice writes its stop messages to stderr. The bench read both
+       streams from one pipe, and a message split a timing_pass record
+       of the patched bank at ss_hot, which failed the run.
+     - The bench reads the two streams apart and parses stdout only.
+     - test_stop_messages_on_stderr_leave_the_records_whole,
+       test_error_on_stderr_fails
+   * - 30
+     - The timing deck's measures named first and last overwrote the
+       parameters of the same names, which bound the directions that
+       the deck times, so a deck of both directions stopped after one.
+     - The measures are named hit_first and hit_last.
+     - the timing bench at three corners
+   * - 31
+     - sugra.analysis.ramp took any hit level that parsed (17.64 V read
+       as a 1), and judged polarity from the first and last samples, so
+       16 units with a one-sample glitch at each end were refused as
+       inverted.
+     - A hit level more than 10 mV outside 0 V to vdd is refused, and
+       polarity is judged from a step fitted to each unit's whole record.
+     - test_hit_level_against_the_supply,
+       test_glitch_at_both_ends_keeps_the_polarity,
+       test_inverted_record_with_glitches_at_both_ends_is_refused
+   * - 32
+     - Four fault patches applied only with an offset of 2 to 20 lines,
+       so a further move of their files could land a hunk elsewhere.
+     - Every patch is cut again against the tree.
+     - test_patch_applies_without_offset_or_fuzz
+
+8. Runs
 =======
 
 The memory study of section 3.1 runs on any netlist that holds the

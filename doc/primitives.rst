@@ -17,6 +17,12 @@ are tied to the source. Drains run on met2 tracks over the diffusion,
 gates on met2 tracks above the gate pads, and the source on a met1 bus
 below the row. Every test instance is enclosed by a tap ring.
 
+A ring is four tap strips. The bottom and top strips run the full
+width, and the side strips fit between them. The contacts of a side
+strip end 0.12 um from its ends, as far as the cross strip's own
+contacts lie inside its edge, so that ct.2 holds at the corners for
+any length of strip.
+
 The primitives and their patterns are listed below. Fingers are read
 from left to right, D is a dummy.
 

@@ -45,7 +45,7 @@ The ports of the bank are listed below.
      - supply
      - 1.8 V nominal
 
-The unit is 10.10 um by 15.06 um, and its floorplan, sizes and own
+The unit is 10.10 um by 14.82 um, and its floorplan, sizes and own
 rows are given in its datasheet, "Stochastic flash unit". The bank is
 clean in DRC, LVS with sizes and extraction, and its area is given with
 the other figures in section 4.
@@ -85,7 +85,7 @@ review.
 =============================
 
 The figures below are drawn by ``python -m sugra.report`` from the
-sample runs of bank_ramp at tt in the CI run of commit 10fca7b
+sample runs of bank_ramp at tt in the CI run of commit 1b07c0f
 (``signoff run signoff/sflash.toml``), and are committed with it. The first shows n_H of one
 bank (sample 1) against vin with the fitted Eq. 5.
 
@@ -93,26 +93,74 @@ bank (sample 1) against vin with the fitted Eq. 5.
 
 The second gives the offsets of the 930 units of the 30 banks at tt,
 one bar for each step of the ramp, against the normal of their mean and
-deviation (-0.30 mV and 14.93 mV).
+deviation (+0.32 mV and 16.04 mV).
 
 .. image:: figures/sflash_offsets.png
 
-Over the 30 banks at tt, the bank sigma ranges from 11.28 mV to
-18.12 mV and the bank mean from -5.94 mV to +4.90 mV (12.14 mV to
-19.46 mV and -6.19 mV to +5.68 mV at ss_hot, 11.27 mV to 17.28 mV and
--5.68 mV to +4.39 mV at ff_cold). No unit was censored and none
+Over the 30 banks at tt, the bank sigma ranges from 13.45 mV to
+18.87 mV and the bank mean from -5.16 mV to +5.94 mV (13.68 mV to
+20.13 mV and -5.42 mV to +5.94 mV at ss_hot, 12.63 mV to 18.24 mV and
+-4.39 mV to +5.68 mV at ff_cold). No unit was censored and none
 toggled in any of the 93 runs. Single banks
 leave the ±3 mV of mean_offset while the mean over 30 banks holds it,
 as the specification's rows are written.
+
+The third gives every unit's offset against its place in the row (hit
+bit 0 at the left end to 30 at the right), with the mean of each place
+over the 30 banks and the least-squares line through all 930 offsets.
+A spread that is systematic rather than random would show here as a
+trend.
+
+.. image:: figures/sflash_offset_trend.png
+
+The table gives the slope with its standard error, from the residuals
+of the 930 offsets, at each corner. The three corners share their
+mismatch draws, so they are not three independent tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - slope (mV per place)
+     - -0.128
+     - -0.145
+     - -0.114
+   * - standard error (mV per place)
+     - 0.059
+     - 0.062
+     - 0.057
+   * - slope over its standard error
+     - -2.19
+     - -2.35
+     - -2.01
+   * - line at place 0 (mV)
+     - +2.24
+     - +2.59
+     - +2.01
+
+The slope at tt amounts to -3.9 mV from one end of the row to the
+other, a quarter of the unit's sigma, and lies 2.2 standard errors from
+zero, which one test in about 35 would give by chance. The bank
+without mismatch has a systematic part of the same sense. Its highest
+trip point is that of unit 0 (+0.82 mV at tt) and its lowest that of
+unit 30 (-0.92 mV), from the timing bench of section 7, whereas a
+row of equal units would trip together. A line through those two alone
+would give -0.058 mV per place, 1.2 standard errors from the Monte
+Carlo's slope. The runs here do not tell whether the middle units
+follow a line or only the end units, whose outer neighbour is a dummy
+that never switches, stand apart. The trip point of every unit of the
+nominal bank has not been bisected.
 
 4. Specification
 ================
 
 The table gives the figures of the extracted bank from
-``signoff run signoff/sflash.toml`` in the CI run of commit 10fca7b,
-whose bank rows the CI run of commit d536be5 repeated to the last
-digit, and decision_time from the latter. The rows with samples hold
-the mean over 30 banks at each corner.
+``signoff run signoff/sflash.toml`` in the CI run of commit 1b07c0f. The
+rows with samples hold the mean over 30 banks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -126,37 +174,37 @@ the mean over 30 banks at each corner.
      - Verdict
    * - offset_sigma (mV)
      - 10 to 25
-     - 14.82
-     - 15.71
-     - 14.35
+     - 16.02
+     - 16.92
+     - 15.53
      - met
    * - mean_offset (mV)
      - -3 to 3
-     - -0.30
-     - -0.41
-     - -0.36
+     - +0.32
+     - +0.41
+     - +0.30
      - met
    * - fit_recovery (%)
      - -6 to 6
-     - -0.04
+     - -0.02
+     - -0.01
      - -0.03
-     - -0.04
      - met
    * - decision_time (ns)
      - 10
-     - 5.29
-     - 9.11
-     - 3.59
+     - 5.24
+     - 9.04
+     - 3.56
      - met
    * - power (µW)
      - 600
-     - 546.5
-     - 443.8
-     - 632.1
-     - missed
+     - 506.6
+     - 411.6
+     - 585.0
+     - met
    * - area (µm²)
      - 10,000
-     - 8998.2
+     - 8916.5
      -
      -
      - met
@@ -164,15 +212,23 @@ the mean over 30 banks at each corner.
      - 0.2
      - 0.44
      - 0.42
-     - 0.46
+     - 0.43
      - missed
 
-The power row is missed at ff_cold and stands in signoff/pending. The
-redrawn unit draws 101.7 fC per cycle at ff_cold from vdd and clk
-together (section 6), which makes 614.8 µW for 31 units at 1.95 V and
-100 MHz, so the clock trunk and buffer take the remaining 17 µW. 600 µW
-needs about 96 fC per unit. threshold_accuracy is out of reach bank by
-bank, because the n_th-th
+The power row is met at every corner, with 15.0 µW to spare at
+ff_cold. The trimmed unit draws 94.17 fC per cycle at ff_cold from vdd
+and clk together (section 6), which makes 569.3 µW for 31 units at
+1.95 V and 100 MHz, so the clock trunk and buffer take the remaining
+15.7 µW. Against the bank of commit 10fca7b (546.5, 443.8 and 632.1 µW)
+the trim saves 39.9, 32.2 and 47.1 µW at tt, ss_hot and ff_cold.
+
+The device list of the unit changed with the trim, and the fixed seeds
+draw each device's mismatch in the order of the extracted netlist, so
+the 30 banks are new draws. offset_sigma moved from 14.82 mV to
+16.02 mV at tt. A Monte Carlo of 200 samples of the extracted unit at
+tt gave 15.14 mV before the trim and 14.92 mV after it ("Stochastic
+flash unit", section 5), so the change is the draw and not the circuit.
+threshold_accuracy is out of reach bank by bank, because the n_th-th
 of 31 offsets scatters about its expected value by about 0.2 sigma near
 the centre.
 
@@ -190,8 +246,8 @@ extracted netlist, with each node's wiring capacitance, its gate and
 junction capacitance from the kit's tt device constants at zero bias,
 and an activity for each node kind. The nominal bank_ramp run prints the
 estimate and the ratio of the simulated power to it, and the own row
-power_agreement holds that ratio between 0.9 and 1.2 at tt. The run
-gave 568.9 µW against 546.5 µW, a ratio of 0.96.
+power_agreement holds that ratio between 0.9 and 1.2 at tt. The CI
+run of commit 1b07c0f gave 531.2 µW against 506.6 µW, a ratio of 0.95.
 
 6. Unit rows
 ============
@@ -199,10 +255,12 @@ gave 568.9 µW against 546.5 µW, a ratio of 0.96.
 The unit's own rows are measured on the extracted unit alone. The
 table gives the figures of the same runs, and the unit's datasheet,
 "Stochastic flash unit", gives its design and the study behind its
-sizes. The noise row is that of the CI run of commit d536be5, whose
-short form takes 300 trnoise decisions a level against 500 before.
-Its standard error is 4.16% to 4.18% of noise_mv (noise_precision,
-at most 5%), and noise_agreement reads 1.01, 1.14 and 0.96.
+sizes. The noise bench's short form takes 300 trnoise decisions a
+level. Its standard error is 4.16% of noise_mv at every corner
+(noise_precision, at most 5%), and noise_agreement reads 1.11, 1.05
+and 1.00. trnoise does not repeat from run to run, so the noise figures
+move by a few percent between runs. unit_decision runs the cm_range deck at vref 0.9 V alone
+(about 22 s a corner), the same simulation as the sweep's step there.
 
 .. list-table::
    :header-rows: 1
@@ -228,28 +286,28 @@ at most 5%), and noise_agreement reads 1.01, 1.14 and 0.96.
      - met
    * - unit_sigma (mV), 30 samples
      - 10 to 25
-     - 17.92
-     - 19.15
-     - 17.31
+     - 19.48
+     - 20.51
+     - 18.97
      - met
    * - noise (mV)
      - 4
-     - 0.58
-     - 0.73
-     - 0.52
+     - 0.64
+     - 0.67
+     - 0.55
      - met
    * - unit_decision (ns)
      - 3.5
-     - 2.03
-     - 3.39
-     - 1.34
+     - 1.99
+     - 3.34
+     - 1.32
      - met
    * - unit_charge (fC)
      - 90
-     - 95.5
-     - 86.4
-     - 101.7
-     - missed
+     - 88.48
+     - 80.09
+     - 94.17
+     - missed at ff_cold, out of reach
    * - cm_low, cm_high (V)
      - 0.9
      - 0.8 to 1.4
@@ -265,7 +323,7 @@ the logic's out register in one 10 ns period. The timing bench
 (sugra.sflash.timing_bench) first times the bank on its own, without
 mismatch. Every hit carries 15 fF for the wiring to the logic and the
 routed load of its logic pin (Liberty pin capacitance and extracted
-wire, at most 3.1 fF). A preset cycle at vref - 50 mV sets every SR
+wire, at most 4.1 fF). A preset cycle at vref - 50 mV sets every SR
 latch to 0, and the highest trip point of the 31 units is found by
 bisection to 1 µV. Two decision cycles then sit 1 mV and 0.1 mV above
 it, each after its own preset, and the time from the clk pin crossing
@@ -283,7 +341,10 @@ total_ns is 10 ns less the worst setup slack, so it holds the clock
 buffer, the decision, the count and compare, setup and clock
 uncertainty.
 
-The table gives the figures of the CI run of commit d536be5.
+The transient starts from 0 V on every node and clk low for 1 ns, with
+no operating point, because the latches hold either state while clk is
+low and the patched bank of section 8 had none at ff_cold. The table
+gives the figures of the CI run of commit 1b07c0f.
 
 .. list-table::
    :header-rows: 1
@@ -294,56 +355,61 @@ The table gives the figures of the CI run of commit d536be5.
      - ss_hot
      - ff_cold
    * - highest / lowest trip point (mV)
-     - +0.820 / -0.925
-     - +0.813 / -0.979
+     - +0.822 / -0.924
+     - +0.814 / -0.977
      - +0.788 / -0.892
    * - rising, 1 mV / 0.1 mV (ps)
-     - 1519.7 / 1686.7
-     - 2238.8 / 2542.2
-     - 1160.5 / 1262.4
+     - 1658.4 / 1825.5
+     - 2447.5 / 2751.4
+     - 1248.8 / 1351.2
    * - falling, 1 mV / 0.1 mV (ps)
-     - 1696.7 / 1861.9
-     - 2524.7 / 2826.8
-     - 1272.8 / 1373.4
+     - 1652.9 / 1818.5
+     - 2468.5 / 2770.7
+     - 1241.1 / 1341.9
    * - tau, rising / falling (ps)
-     - 72.5 / 71.7
-     - 131.8 / 131.2
-     - 44.3 / 43.7
+     - 72.6 / 71.9
+     - 132.0 / 131.2
+     - 44.5 / 43.8
    * - bound, rising / falling (ns)
-     - 2.522 / 2.688
-     - 4.059 / 4.337
-     - 1.772 / 1.876
+     - 2.661 / 2.647
+     - 4.271 / 4.282
+     - 1.863 / 1.846
    * - clock buffer (ps)
      - 495
      - 636
      - 431
    * - logic, hit pin to out register (ns)
-     - 2.310
-     - 4.381
-     - 1.461
+     - 2.297
+     - 4.370
+     - 1.452
    * - setup slack (ns)
-     - 4.714
-     - 0.891
-     - 6.413
+     - 4.758
+     - 0.964
+     - 6.437
    * - total_ns
-     - 5.286
-     - 9.109
-     - 3.587
+     - 5.242
+     - 9.036
+     - 3.563
 
-The falling decision is the slower at every corner, and the latest
-hits are those of the two end units, unit 0 rising and unit 30
-falling. The end units' trip points lie about 0.9 mV from the row's
-middle in opposite senses.
+The latest hits are those of the two end units, unit 0 rising and
+unit 30 falling, whose trip points lie about 0.9 mV from the row's
+middle in opposite senses. Before the trim the falling decision was the
+slower at every corner, by about 0.1 to 0.2 ns. The output inverter's
+pfet is now 0.42 um against 1.0 um, so the rising hit is slower, and
+the two directions lie within 17 ps of each other, the rising one the
+slower at tt and ff_cold.
 
-At ss_hot the decision takes 4.337 ns against the 4.0 ns that the
+At ss_hot the decision takes 4.282 ns against the 4.0 ns that the
 plan gives the clock buffer and the unit together. The buffer takes
-0.64 ns against its 0.5 ns, and the end unit, with 20 fF on hit, takes
-about 3.7 ns against its 3.5 ns. The logic's SDC therefore holds hit at
-4.4 ns, and the 10 ns row is met with 0.9 ns of slack.
+0.64 ns against its 0.5 ns, and the end unit takes about 3.65 ns
+against its 3.5 ns. The logic's SDC holds hit at 4.3 ns, the decision
+rounded up to the next 0.1 ns, and the 10 ns row is met with 0.96 ns
+of slack. ``make logic`` routes the block with that delay.
 
-The own row hit_margin holds the logic's SDC delay on hit (4.4 ns) no
+The own row hit_margin holds the logic's SDC delay on hit (4.3 ns) no
 earlier than the decision at every corner, so the logic stays signed
-off with a hit as late as the bank's. Two approximations remain in
+off with a hit as late as the bank's. It reads 1.639, 0.018 and
+2.437 ns at tt, ss_hot and ff_cold. Two approximations remain in
 total_ns. OpenSTA drives hit through buf_2 with a slew of about 46 ps,
 while the unit's hit moves in about 240 ps into 20 fF at ss_hot, which
 makes total_ns read about 0.07 ns low there. The hit delay also counts
@@ -376,17 +442,17 @@ release catches run under ``make release``.
      - Catch at release
    * - wide_input_pair
      - input pair 10.0 um wide in sizes.toml and the unit schematic
-     - unit_sigma, 8.25 mV to 10.07 mV, outside at two corners
+     - unit_sigma, 8.32 mV to 9.99 mV, outside at every corner
      - offset_sigma
    * - latch_stub
      - a met5 plate on outp over a met4 plate on vss, +11.7 fF on outp
-     - unit_offset, -50.37 mV to -52.56 mV
+     - unit_offset, -49.78 mV to -51.93 mV
      - mean_offset
-   * - half_tail
+   * - half_tail, half_tail_bank
      - one of the two tail fingers removed in sizes.toml and the unit
        schematic
-     - none, planted at release only
-     - decision_time, not caught at ss_hot and tt (9.39 ns and 5.48 ns)
+     - unit_decision, 3.62 ns at ss_hot
+     - hit_margin, -0.26 ns at ss_hot
    * - bank_ring_ptap_cut
      - the bank's p+ ring without its right side
      - make check-layout
@@ -396,21 +462,63 @@ release catches run under ``make release``.
      - make check-layout
      - the same
 
-The CI figures are those of the fault runs in the same sign-off.
-half_tail ran in the CI run of commit d536be5. It raised total_ns at
-ss_hot from 9.11 ns to 9.39 ns, because the slower tail lengthens the
-falling decision from 4.34 ns to 4.61 ns, while the row keeps 0.89 ns
-of slack, so the fault is not caught, and no part of the design is
-slowed to catch it. The planted fault runs the timing bench at one
-corner after another on one core, 5.3 minutes at ss_hot and 5.7 minutes
-at tt. At ff_cold the patched bank's operating point failed gmin and
-source stepping under signoff's ngspice settings, and the run was
-stopped after 20 minutes without a figure. The fault is therefore
-planted at release only, where it fails the release until the tail or
-the row changes. The
-release catches have not been run by signoff. signoff plants each fault
-on one core, so the two catches take 180 bank runs in a row, an estimated six
-hours at about 120 s a run on this machine.
+The CI figures are those of the fault runs in the CI run of commit
+1b07c0f. The half_tail fault slows the integration phase of every unit.
+The specification's timing row, decision_time, does not fail under it,
+and no part of the design is slowed to catch it. The table gives the
+figures of the patched unit and bank against the product. The unit
+figures are those of the CI run, and the bank figures those of
+``signoff sim signoff/sflash.toml timing`` on a copy of the tree of
+commit 1b07c0f with the patch applied, because ``make release`` has not
+been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, product / half_tail
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit_decision (ns, at most 3.5)
+     - 1.99 / 2.19
+     - 3.34 / 3.62
+     - 1.32 / 1.47
+   * - bank decision (ns)
+     - 2.661 / 2.858
+     - 4.282 / 4.560
+     - 1.863 / 2.008
+   * - hit_margin (ns, at least 0)
+     - 1.639 / 1.442
+     - 0.018 / -0.260
+     - 2.437 / 2.293
+   * - decision_time, total_ns (ns, at most 10)
+     - 5.242 / 5.439
+     - 9.036 / 9.314
+     - 3.563 / 3.707
+
+In CI the fault is caught on unit_decision at ss_hot, which holds the
+unit to its 3.5 ns share. The catch takes about 55 s on one core
+(patch and build, then the unit at three corners at vref 0.9 V alone).
+At release half_tail_bank fails hit_margin at ss_hot, because the bank's
+decision moves 0.28 ns past the SDC's 4.3 ns. decision_time reads
+9.31 ns at ss_hot with the fault, under its 10 ns, so the fault is a
+miss of the specification's own timing row, and that row catches no
+fault of the tail.
+
+At ff_cold the patched bank had no operating point under signoff's
+ngspice settings. The patch leaves no floating node: every net of the
+patched unit and bank has at least two source or drain connections. The
+latches hold either state while clk is low, gmin and source stepping
+both failed, and ngspice's transient operating point then ran for over
+20 minutes. The timing deck now starts from 0 V on every node, as
+section 7 gives, and the patched bank runs at every corner, in about
+3 minutes a corner with its two directions side by side.
+
+The release catches of the two ramp faults have not been run by
+signoff. signoff plants each fault on one core, so those two catches
+take 180 bank runs in a row, an estimated six hours at about 120 s a
+run on this machine.
 
 As a probe short of the release catches, on the first drawn unit
 (commit e2500c0, before the redraw, and not repeated since), eight

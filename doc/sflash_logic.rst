@@ -140,10 +140,10 @@ The size of the block is given below.
 The constraints are in flow/sflash_logic/sflash_logic.sdc. clk has a
 10 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 Every input is driven by buf_2 and every output loads 10 fF. hit
-arrives 4.4 ns after the mean clock arrival at the registers, with
-0.1 ns as its earliest arrival. The 4.4 ns is the bank's decision time
-at ss_hot from the timing bench (4.338 ns, "Stochastic flash bank",
-section 7), rounded up, and lies above the 4.0 ns that the block's
+arrives 4.3 ns after the mean clock arrival at the registers, with
+0.1 ns as its earliest arrival. The 4.3 ns is the bank's decision time
+at ss_hot from the timing bench (4.282 ns, "Stochastic flash bank",
+section 7), rounded up to the next 0.1 ns, and lies above the 4.0 ns that the block's
 limits require at least. The Tcl variable hit_input_delay holds it, so
 that the timing bench can time each corner with its own decision. The
 outputs have 2.0 ns to the next stage. Cell and net delays are derated
@@ -151,10 +151,10 @@ by 5% early and late. The paths from nth are bounded by one period and
 have no hold check, because nth is static.
 
 The table gives the figures of ``signoff run signoff/sflash_logic.toml``
-after ``make logic`` at commit d536be5, with parasitics extracted by
+after ``make logic`` in the CI run of commit 1b07c0f, with parasitics extracted by
 signoff. The arrival is the time at the D pin of the out register from
 the clock edge, and the logic delay is that arrival less the time at
-the hit pin, which holds the 4.4 ns input delay and the clock latency
+the hit pin, which holds the 4.3 ns input delay and the clock latency
 that it counts from. The logic delay holds the port buffer, both
 trees' wiring and the 5% derate, and stays inside the 4.5 ns that the
 budget at ss gives the count and compare, so count is registered beside
@@ -169,21 +169,21 @@ out.
      - tt_025C_1v80
      - ff_n40C_1v95
    * - setup slack, worst (out)
-     - 0.828
-     - 3.002
-     - 3.889
+     - 0.945
+     - 3.119
+     - 4.000
    * - arrival at out register
-     - 9.310
-     - 7.000
-     - 6.054
+     - 9.182
+     - 6.877
+     - 5.939
    * - logic delay, hit pin to out register
-     - 4.381
-     - 2.310
-     - 1.461
+     - 4.370
+     - 2.297
+     - 1.452
    * - hold slack, worst
-     - 0.716
-     - 0.334
-     - 0.193
+     - 0.718
+     - 0.337
+     - 0.194
 
 5. Verification
 ===============
@@ -225,7 +225,7 @@ faster than OpenSTA gives. The path is therefore simulated on the cells
 as Magic extracts them from the kit's layouts, and the plain netlist is
 run beside it. The table gives the figures of
 ``python -m sugra.analysis.logic_path --corner tt`` on the routed block
-of commit d536be5. The test test_routed_path_agrees_with_opensta_at_tt
+of commit 1b07c0f. The test test_routed_path_agrees_with_opensta_at_tt
 runs the same bench on every CI run.
 
 .. list-table::
@@ -237,14 +237,18 @@ runs the same bench on every CI run.
      - OpenSTA (ps)
      - Ratio
    * - extracted from the kit's layouts
-     - 1671.7
-     - 1615.5
-     - 1.035
+     - 1767.0
+     - 1665.2
+     - 1.061
    * - the kit's SPICE netlist
-     - 1341.3
-     - 1615.5
-     - 0.830
+     - 1410.9
+     - 1641.5
+     - 0.860
 
-The path runs from hit[28] through its port buffer and twelve stages to
-the D pin of out. It is not OpenSTA's worst path (2139.7 ps), whose
-side inputs this event never sets.
+The path on the extracted cells runs from hit[10] through its port
+buffer and twelve stages to the D pin of out. The kit's netlist sets
+its last edge from hit[9], on a path that OpenSTA gives 1641.5 ps.
+Neither is OpenSTA's worst path (2127.8 ps), whose side inputs this
+event never sets. The kit's netlist reads 0.86 on this block, 0.01
+inside the band, against 0.83 on the block routed with hit at 4.4 ns,
+so the test on it passes today and is no longer a listed miss.

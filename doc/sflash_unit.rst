@@ -11,12 +11,12 @@ Stochastic flash unit
 
 sflash_unit is the StrongARM comparator of the bank. The latch outputs
 outp and outn drive two matched inverters (set and rst), a NOR SR latch
-holds the decision while clk is low, and two matched output inverters
-drive hit and the dummy load hitb. The unit evaluates while clk is high
+holds the decision while clk is low, and an output inverter on qb
+drives hit. The unit evaluates while clk is high
 and resets while clk is low, and hit is 1 when vin lies above vref plus
 the unit's offset.
 
-The cell is 10.10 um wide and 15.06 um tall. Its devices sit in five
+The cell is 10.10 um wide and 14.82 um tall. Its devices sit in five
 rows, separated by three supply rails, as listed below from the
 bottom.
 
@@ -48,7 +48,7 @@ bottom.
    * - D, pfet
      - NOR and output pfets
      - the cross-coupled NOR devices either side of the axis, then the
-       set and rst gates, then the output inverters
+       set and rst gates, then the output inverter on the left half only
    * - E, nfet
      - NOR and output nfets
      - as row D
@@ -140,8 +140,8 @@ which has two.
      - 0.42, 0.84
      - 0.15
    * - out_n, out_p
-     - output inverters
-     - 0.5, 1.0
+     - output inverter
+     - 0.42, 0.42
      - 0.15
 
 The input pair's length is a design choice made for speed, and
@@ -307,6 +307,54 @@ of its devices. Within the device list of the Sugra architecture,
 section 6, and the 15 fF load, the row is therefore taken as out of
 reach, and it stands in signoff/pending with its figures.
 
+3.1 Output stage
+----------------
+
+The first unit drew its output stage as two matched inverters of
+0.5/1.0 um, one on qb that drives hit and a dummy on q (hitb) that
+matched the load of qb. q and qb lie behind the set and rst inverters,
+so the SR latch carries no memory back to the StrongARM outputs, and
+the dummy served no purpose. A breakdown of the charge at ff_cold by
+terminal gave the hit pull-up with its 15 fF 17.6 fC and the hitb dummy
+2.7 fC. The output inverter is now drawn at the minimum width of
+0.42/0.42 um and the dummy is removed. The cell keeps its pitch of
+10.10 um, so the bank keeps its floorplan, and rows D and E are 0.24 um
+lower. The drawn and extracted unit gives the figures below against
+the redrawn unit of commit 10fca7b, from ``signoff run
+signoff/sflash.toml`` in the CI run of commit 1b07c0f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit_charge before (fC)
+     - 95.5
+     - 86.4
+     - 101.7
+   * - unit_charge after (fC)
+     - 88.48
+     - 80.09
+     - 94.17
+   * - unit_decision before (ns)
+     - 2.03
+     - 3.39
+     - 1.34
+   * - unit_decision after (ns)
+     - 1.99
+     - 3.34
+     - 1.32
+
+The trim saves 7.0 to 7.5 fC a cycle at every corner and gains 0.04 to
+0.05 ns of decision, slightly more than the netlist edits of the Sugra
+architecture, section 6, which gave 95.9 fC and 3.37 ns. unit_charge is
+now met at tt and ss_hot and missed at ff_cold by 4.2 fC. The row
+carries its four layouts as records in runs/unit_charge (the three of
+the table above and this one) and stands as out of reach at 15 fF.
+
 4. Wiring
 =========
 
@@ -314,7 +362,7 @@ reach, and it stands in signoff/pending with its figures.
 capacitor of the extracted netlist on each net, that is the routing and
 the metal of the device cells, with the part to the supplies and the
 largest neighbours. The table compares the first drawn unit (commit
-e2500c0) with this one (commit 10fca7b).
+e2500c0) with this one, the trimmed unit of commit 1b07c0f.
 
 .. list-table::
    :header-rows: 1
@@ -334,24 +382,24 @@ e2500c0) with this one (commit 10fca7b).
      - outp 0.96, dn1 0.43, clk 0.24
    * - q
      - 4.12
-     - 3.28
-     - qb 0.91, rst 0.28, x1 0.22
+     - 2.36
+     - qb 0.86, x1 0.21, set 0.11
    * - qb
      - 4.31
-     - 3.33
-     - q 0.91, set 0.33, x2 0.23
+     - 3.31
+     - q 0.86, set 0.33, x2 0.23, hit 0.20
    * - clk
      - 5.48
      - 5.49
      - rst 0.38, set 0.38, outn 0.24
    * - set
      - 2.46
-     - 2.61
-     - clk 0.38, qb 0.33, hit 0.28
+     - 2.57
+     - clk 0.38, qb 0.33, hit 0.26
    * - rst
      - 2.46
-     - 2.57
-     - clk 0.38, hitb 0.28, q 0.28
+     - 2.22
+     - clk 0.38, dn2 0.23, outp 0.11
    * - dn1
      - 1.65
      - 2.27
@@ -369,14 +417,17 @@ outp-outn coupling of 0.96 fF was 0.94 fF in the first unit as well.
 clk is longer than outp and outn, because it must reach both the
 tail below the input row and the reset devices in row C without
 passing the latch nodes. The dn nets grew, because the input pair is now 2.5 um wide and
-its strips couple to the tail.
+its strips couple to the tail. q, rst and set are lighter than in the
+redrawn unit of commit 10fca7b (3.28, 2.57 and 2.61 fF), because the
+hitb dummy and its riser to the upper rows are gone, which leaves q
+1 fF lighter than qb.
 
 5. Rows
 =======
 
 The unit's rows are measured on the extracted unit alone, by
 ``signoff run signoff/sflash.toml``. The table gives the figures of
-the CI run of commit 10fca7b (``.ci/run`` on a fresh clone).
+the CI run of commit 1b07c0f (``.ci/run`` on a fresh clone).
 
 .. list-table::
    :header-rows: 1
@@ -390,16 +441,16 @@ the CI run of commit 10fca7b (``.ci/run`` on a fresh clone).
      - Verdict
    * - unit_decision (ns)
      - 3.5
-     - 2.03
-     - 3.39
-     - 1.34
+     - 1.99
+     - 3.34
+     - 1.32
      - met
    * - unit_charge (fC)
      - 90
-     - 95.5
-     - 86.4
-     - 101.7
-     - missed
+     - 88.48
+     - 80.09
+     - 94.17
+     - missed at ff_cold
    * - unit_offset (mV)
      - -1 to 1
      - -0.07
@@ -414,15 +465,15 @@ the CI run of commit 10fca7b (``.ci/run`` on a fresh clone).
      - met
    * - unit_sigma (mV, 30 samples)
      - 10 to 25
-     - 17.92
-     - 19.15
-     - 17.31
+     - 19.48
+     - 20.51
+     - 18.97
      - met
    * - noise (mV)
      - 4
-     - 0.61
-     - 0.72
-     - 0.57
+     - 0.64
+     - 0.67
+     - 0.55
      - met
    * - cm_low, cm_high (V)
      - 0.9 inside
@@ -433,14 +484,22 @@ the CI run of commit 10fca7b (``.ci/run`` on a fresh clone).
 
 unit_charge counts the charge drawn from vdd and the charge the clk
 source delivers while clk is high, over six cycles in which hit toggles
-into 15 fF. unit_charge is met at ss_hot only. The charge estimate of
-section 3 is compared with it in tests/test_charge.py, which runs the
-bench at tt and holds the ratio between 0.9 and 1.2. In the CI run the
-estimate over the simulation was 1.03 at tt, 1.01 at ss_hot and 1.05 at
-ff_cold.
+into 15 fF. The charge estimate of section 3 is compared with it in
+tests/test_charge.py, which runs the bench at tt and holds the ratio
+between 0.9 and 1.2. In ``signoff sim signoff/sflash.toml unit_charge``
+on the unit of commit 1b07c0f the simulated charge over the estimate
+(charge_ratio) was 0.97 at tt, 0.99 at ss_hot and 0.95 at ff_cold.
 
-unit_sigma over 30 samples of the extracted unit lies above the 15.05 mV
-of the schematic's 200 samples, as it did for the first drawn unit. The
-bank's offset_sigma, the mean over 30 banks of 31 units, is 14.82 mV at
-tt in the same run. noise_ac, the stretch row, reads 0.58, 0.64 and
-0.54 mV, and noise_agreement 1.06, 1.13 and 1.05.
+The device list of the unit changed with the trim, and the fixed seeds
+draw each device's mismatch in the order of the extracted netlist, so
+the 30 samples are new draws. The offsets of the first 30 samples at tt
+before and after the trim correlate by -0.21. unit_sigma rose from
+17.92 mV to 19.48 mV at tt, and ``signoff sim signoff/sflash.toml
+unit_trip --corner tt --samples 200`` gave 15.14 mV for the unit of
+commit 10fca7b and 14.92 mV for the trimmed one, so the rise is the
+draw of seeds 1 to 30 and not the circuit. In the 200 samples of the
+trimmed unit, seeds 1 to 40 read 18.73 mV, against 11.59 to 15.85 mV
+for the other four groups of 40. The bank's offset_sigma, the mean over 30
+banks of 31 units, is 16.02 mV at tt in the same run. noise_ac, the
+stretch row, reads 0.58, 0.64 and 0.54 mV, noise_agreement 1.11, 1.05
+and 1.00, and noise_precision 4.16% at every corner.

@@ -11,7 +11,7 @@ A new checkout is set up and tested with two commands, run from the repository r
 | `make`      | the virtual environment `.venv` is made and filled from `pyproject.toml`, every layout and netlist is built from source, and the logic block is placed and routed (3.4 minutes on a fresh checkout) | Python 3.11 with venv, access to PyPI, the tools of section 2 on `PATH`, the kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME` |
 | `make test` | pytest, the layout checks and the sign-off of every block are run side by side, each stage printing its output and time when it ends, and the open items of `signoff/pending` are listed | what `make` needs, `signoff` on `PATH`, and the folder `../shared` beside the checkout |
 
-`PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME` to `/opt/orfs/flow` in the Makefile, as in `.ci/run`, so neither has to be set on the machine image. `make test` takes about 47 minutes on 8 cores, most of it the sign-off of sflash, whose bank ramp runs 93 extracted bank simulations. The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
+`PDK_ROOT` defaults to `/opt/pdk` and `FLOW_HOME` to `/opt/orfs/flow` in the Makefile, as in `.ci/run`, so neither has to be set on the machine image. `make test` takes about 40 minutes on 8 cores (2411 s in the CI run of commit 1b07c0f), most of it the sign-off of sflash (2184 s), whose bank ramp runs 93 extracted bank simulations. The CI entry `.ci/run` installs the Debian packages the project needs and then runs `make test`. It is run as root and needs no standard input.
 
 The folder `../shared` beside the checkout holds the team's shared documents: the architecture plan, its design review, the reference paper, the style guide and, in `lock/`, the locked limits files and the locked pending list. `signoff` compares the project's copies in `signoff/` with `../shared/lock` in its lock check, so a checkout that lies elsewhere fails that check. A new issue starts with `rsync -rl --exclude pending ../shared/lock/ .`, which brings the locked files up to date.
 
