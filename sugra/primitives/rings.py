@@ -27,12 +27,12 @@ def guard_ring(canvas, kind, box, net, margin=0.4, out=None, filled=True):
     up = round(y2 - y1 - 2 * width, 2)
     x2, y2 = x1 + across, y1 + up + 2 * width
 
-    side = devices.device(kind, out=out, w=up, inset=SIDE_INSET)
+    upright = devices.device(kind, out=out, w=up, inset=SIDE_INSET)
     strips = {
         "bottom": (devices.device(kind, out=out, w=across), (x1, y1), 0),
         "top":    (devices.device(kind, out=out, w=across), (x1, y2 - width), 0),
-        "left":   (side, (x1 + width, y1 + width), 1),
-        "right":  (side, (x2, y1 + width), 1),
+        "left":   (upright, (x1 + width, y1 + width), 1),
+        "right":  (upright, (x2, y1 + width), 1),
     }
     for side in SIDES:
         (name, gds), (x, y), rotation = strips[side]
