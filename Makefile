@@ -17,7 +17,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SOURCES  := $(wildcard sugra/*.py sugra/*/*.py sugra/magic/*.tcl)
 PRIMITIVES := pair_interdigitated pair_common_centroid mirror \
-              guard_ring_ptap guard_ring_ntap strongarm
+              guard_ring_ptap guard_ring_ntap strongarm cap_array res_array
 CELLS    := sflash_unit sflash_bank $(PRIMITIVES)
 SCHEMAS  := $(CELLS)
 
@@ -26,7 +26,7 @@ NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 
 # cells held to the rings that designs/rings.toml gives them
 RINGED   := pair_interdigitated pair_common_centroid mirror \
-            guard_ring_ptap guard_ring_ntap sflash_bank
+            guard_ring_ptap guard_ring_ntap sflash_bank cap_array res_array
 
 .PHONY: all test pytest check-layout signoff release sizes wiring clean logic \
         stage-pytest stage-check-layout $(CONFIGS:signoff/%.toml=stage-signoff-%)

@@ -25,7 +25,7 @@ KINDS = {
                   (tech.DIFF, tech.POLY, tech.PSDM, tech.NWELL)),
     "cap_mim_m3_1": ("sky130_fd_pr__cap_mim_m3_1", ("w", "l"),
                      (tech.CAPM, tech.MET3)),
-    "res_high_po": ("sky130_fd_pr__res_high_po_0p35", ("l", "nx"),
+    "res_high_po": ("sky130_fd_pr__res_high_po_{w}", ("w", "l", "nx"),
                     (tech.POLY, tech.RPM)),
     "ptap": ("tap", ("w",), (tech.TAP, tech.PSDM, tech.MET1)),
     "ntap": ("tap", ("w",), (tech.TAP, tech.NSDM, tech.NWELL, tech.MET1)),
@@ -35,10 +35,14 @@ DEFAULTS = {
     "nfet_01v8": {"nf": 1, "guard": 0},
     "pfet_01v8": {"nf": 1, "guard": 0},
     "cap_mim_m3_1": {},
-    "res_high_po": {"nx": 1, "guard": 0},
+    "res_high_po": {"w": 0.35, "nx": 1, "guard": 0},
     "ptap": {"kind": "ptap"},
     "ntap": {"kind": "ntap"},
 }
+
+
+# the kit draws res_high_po in these widths alone, one generator each
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
 
 class DeviceError(RuntimeError):
@@ -100,6 +104,12 @@ def device(kind, kit="sky130A", out=None, magic="magic", **params):
         if key not in values:
             raise DeviceError(f"{kind} needs {key}")
     check_size(kind, values)
+    generator = KINDS[kind][0]
+    if kind == "res_high_po":
+        if float(values["w"]) not in RES_WIDTHS:
+            raise DeviceError(f"res_high_po w = {values['w']} um is not one of the kit's "
+                              f"widths {', '.join(str(w) for w in RES_WIDTHS)}")
+        generator = generator.format(w=number(values["w"]))
     rc = magicrc(kit)
 
     name = cell_name(kind, values)
@@ -110,7 +120,6 @@ def device(kind, kit="sky130A", out=None, magic="magic", **params):
 
     out.mkdir(parents=True, exist_ok=True)
     run = Path(tempfile.mkdtemp(prefix=f"{name}.", dir=out))
-    generator = KINDS[kind][0]
     script = MAGIC / ("tap.tcl" if generator == "tap" else "device.tcl")
     pairs = " ".join(f"{key} {values[key]}" for key in sorted(values))
     (run / "run.tcl").write_text(

@@ -144,7 +144,8 @@ class Canvas:
 
         Each pad takes its wider enclosure along 'along' ("x" or "y")
         and is grown along 'grow' (default: along) to the layer's
-        minimum area.
+        minimum area. With grow "none" the pads keep their enclosures
+        alone, for a via that lands on wires of its own.
         """
         grow = grow or along
         low = tech.STACK.index(lower)
@@ -165,7 +166,7 @@ class Canvas:
             if layer == tech.LI:
                 continue
             area = 4 * hx * hy
-            if area < tech.AREA[layer]:
+            if area < tech.AREA[layer] and grow != "none":
                 if grow == "x":
                     hx = tech.AREA[layer] / (4 * hy) + tech.GRID
                 else:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from cases import planted
+from cases import planted, planted_arrays
 from sugra import ROOT
 from sugra.checks import dummies, rings
 from sugra.sflash import bank as bank_layout
@@ -447,3 +447,149 @@ def test_rings_command_reads_its_table(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "no ring table at" in run.stdout
+
+
+# ------------------------------------------------------------------
+# MIM arrays
+# ------------------------------------------------------------------
+
+SIDES = ("left", "right", "bottom", "top")
+
+
+def test_cap_array_in_a_full_ring_passes(tmp_path):
+    result = passed(dummies.check(gds(tmp_path, planted_arrays.cap_ring())),
+                    "1 MIM array(s)", "full dummy ring")
+    assert result.line.startswith("PASS dummies cap_ring: ")
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_cap_array_with_a_ring_dummy_missing_fails(tmp_path, side):
+    result = failed(dummies.check(gds(tmp_path, planted_arrays.cap_ring_gap(side))),
+                    "4 by 4 MIM array", f"a dummy missing on the {side} side at")
+    for other in set(SIDES) - {side}:
+        assert other not in result.message
+
+
+def test_cap_array_corner_names_both_sides(tmp_path):
+    drawing = planted_arrays.cap_ring("cap_no_corner", missing=[(0, 0)])
+    failed(dummies.check(gds(tmp_path, drawing)),
+           "a dummy missing on the left and bottom sides at (-0.730, 0.000) um")
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_active_unit_in_the_ring_fails(tmp_path, side):
+    result = failed(dummies.check(gds(tmp_path, planted_arrays.cap_ring_active(side))),
+                    f"an active unit on the {side} side of the dummy ring")
+    assert "missing" not in result.message
+
+
+def test_cap_array_of_dummies_only_is_not_judged(tmp_path):
+    passed(dummies.check(gds(tmp_path, planted_arrays.cap_dummies_only())),
+           "no MIM array among 9 MIM capacitor(s)")
+
+
+def test_lone_capacitor_is_not_judged(tmp_path):
+    passed(dummies.check(gds(tmp_path, planted_arrays.cap_lone())),
+           "no MIM array among 1 MIM capacitor(s)")
+
+
+def test_capacitor_within_the_array_gap_joins_the_array(tmp_path):
+    drawing = planted_arrays.cap_ring_stray(dummies.ARRAY_GAP)
+    failed(dummies.check(gds(tmp_path, drawing)), "5 by 4 MIM array",
+           "an active unit on the right side", "a dummy missing on the right side")
+
+
+def test_capacitor_past_the_array_gap_stands_apart(tmp_path):
+    drawing = planted_arrays.cap_ring_stray(dummies.ARRAY_GAP + 0.005)
+    passed(dummies.check(gds(tmp_path, drawing)), "1 MIM array(s)")
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_unit_within_the_column_tolerance_passes(tmp_path, direction):
+    drawing = planted_arrays.cap_ring(shift=((0, 1), direction * dummies.TOLERANCE))
+    passed(dummies.check(gds(tmp_path, drawing)), "1 MIM array(s)")
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_unit_past_the_column_tolerance_fails(tmp_path, direction):
+    shift = direction * (dummies.TOLERANCE + 0.005)
+    drawing = planted_arrays.cap_ring(shift=((0, 1), shift))
+    failed(dummies.check(gds(tmp_path, drawing)), "5 by 4 MIM array",
+           "a dummy missing on the left")
+
+
+def test_capm_without_met3_fails(tmp_path):
+    failed(dummies.check(gds(tmp_path, planted_arrays.cap_without_plate())),
+           "the MIM capacitor at (0.000, 0.000) um has no met3 under its capm")
+
+
+# ------------------------------------------------------------------
+# Resistor rows
+# ------------------------------------------------------------------
+
+def test_resistor_row_with_both_dummies_passes(tmp_path):
+    result = passed(dummies.check(gds(tmp_path, planted_arrays.res_row())),
+                    "1 resistor row(s)", "a dummy at both ends")
+    assert result.line.startswith("PASS dummies res_row: ")
+
+
+@pytest.mark.parametrize("missing,named,clear", [
+    ("left", "on the left", "right"),
+    ("right", "on the right", "left"),
+    ("both", "on the left and right", None),
+])
+def test_resistor_row_without_an_end_dummy_fails(tmp_path, missing, named, clear):
+    drawing = planted_arrays.res_row(f"res_no_{missing}", missing=missing)
+    result = failed(dummies.check(gds(tmp_path, drawing)), "resistor row",
+                    "end dummy missing", named)
+    if clear:
+        assert clear not in result.message
+
+
+@pytest.mark.parametrize("missing,named", [
+    (None, None),
+    ("left", "on the bottom"),
+    ("right", "on the top"),
+])
+def test_vertical_resistor_row_takes_its_ends_along_y(tmp_path, missing, named):
+    drawing = planted_arrays.res_row(missing=missing, rotation=1)
+    result = dummies.check(gds(tmp_path, drawing))
+    if named:
+        failed(result, "end dummy missing", named)
+    else:
+        passed(result, "1 resistor row(s)")
+
+
+def test_end_dummy_at_the_row_gap_passes(tmp_path):
+    drawing = planted_arrays.res_row(gap=dummies.ROW_GAP)
+    passed(dummies.check(gds(tmp_path, drawing)), "1 resistor row(s)")
+
+
+def test_end_dummy_past_the_row_gap_fails(tmp_path):
+    drawing = planted_arrays.res_row(gap=dummies.ROW_GAP + 0.005)
+    failed(dummies.check(gds(tmp_path, drawing)), "end dummy missing on the right")
+
+
+@pytest.mark.parametrize("change", [-0.005, 0.005])
+def test_end_dummy_of_another_length_is_no_dummy_of_the_row(tmp_path, change):
+    drawing = planted_arrays.res_row(length=planted_arrays.BODY_L + change)
+    failed(dummies.check(gds(tmp_path, drawing)), "end dummy missing on the right")
+
+
+def test_one_active_resistor_is_no_row(tmp_path):
+    drawing = planted_arrays.res_row("res_single", units=1, missing="both")
+    passed(dummies.check(gds(tmp_path, drawing)), "no resistor row among 1 resistor(s)")
+
+
+def test_resistor_body_without_heads_fails(tmp_path):
+    failed(dummies.check(gds(tmp_path, planted_arrays.res_without_heads())),
+           "touches 0 poly head(s), two are expected")
+
+
+def test_dummies_command_reads_arrays(tmp_path):
+    good = gds(tmp_path, planted_arrays.cap_ring())
+    bad = gds(tmp_path, planted_arrays.res_row("res_no_left", missing="left"))
+    run = command("dummies", good, bad)
+    assert run.returncode == 1
+    assert [line.split()[:3] for line in run.stdout.splitlines()] == [
+        ["PASS", "dummies", "cap_ring:"], ["FAIL", "dummies", "res_no_left:"]]

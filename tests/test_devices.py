@@ -126,6 +126,19 @@ def test_every_minimum_is_enforced(kind, key, low, rule, tmp_path):
         devices.device(kind, out=tmp_path, magic="false", **params)
 
 
+def test_resistor_width_outside_the_kit(tmp_path):
+    with pytest.raises(DeviceError, match="0.5 um is not one of the kit's widths"):
+        devices.device("res_high_po", out=tmp_path, magic="false", w=0.5, l=5)
+
+
+def test_resistor_width_picks_its_generator(tmp_path):
+    name, gds = devices.device("res_high_po", out=tmp_path, w=1.41, l=5)
+    layout = db.Layout()
+    layout.read(str(gds))
+    body = db.Region(layout.cell(name).begin_shapes_rec(layout.layer(*tech.RBODY))).bbox()
+    assert (body.width() * layout.dbu, body.height() * layout.dbu) == pytest.approx((1.41, 5.0))
+
+
 def test_unknown_kind(tmp_path):
     with pytest.raises(DeviceError, match="nodevice"):
         devices.device("nodevice", out=tmp_path, w=1, l=1)

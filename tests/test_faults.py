@@ -236,3 +236,24 @@ def test_stub_stays_within_the_pitch(stub_gds, layer, space):
     left, right = extent(stub_gds, layer)
     assert -EDGE + space / 2 <= left
     assert right <= EDGE - space / 2
+
+
+# ------------------------------------------------------------------
+# cap_ring_gap and no_res_dummy
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("patch, cell, says", [
+    ("cap_ring_gap.patch", "cap_array", "dummy missing on the left side"),
+    ("no_res_dummy.patch", "res_array", "end dummy missing on the right"),
+])
+def test_array_fault_is_drawn_and_found(tmp_path, device_folder, patch, cell, says):
+    from sugra.checks import dummies
+    copy = patched_copy(tmp_path, patch, ("sugra", "designs"))
+    path = tmp_path / f"{cell}.gds"
+    script = ("import sys\n"
+              "from sugra.primitives import instances\n"
+              "instances.build(sys.argv[3], out=sys.argv[1]).write(sys.argv[2])\n")
+    subprocess.run([sys.executable, "-c", script, str(device_folder), str(path), cell],
+                   cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, check=True)
+    result = dummies.check(path)
+    assert not result.passed and says in result.message, result.line

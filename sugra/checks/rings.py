@@ -17,7 +17,8 @@ TABLE = ROOT / "designs" / "rings.toml"
 KINDS = ("p+", "n+")
 
 # contacts and routing from the tap up, each layer joined to the next
-STACK = (tech.LICON, tech.LI, tech.MCON, tech.MET1, tech.VIA1, tech.MET2, tech.VIA2, tech.MET3)
+STACK = (tech.LICON, tech.LI, tech.MCON, tech.MET1, tech.VIA1, tech.MET2, tech.VIA2, tech.MET3,
+         tech.VIA3, tech.MET4, tech.VIA4, tech.MET5)
 
 
 # ------------------------------------------------------------------
@@ -94,9 +95,24 @@ class Nets:
         self.layout = layout
         self.top = top
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        layers = {layer: self.layer(layer) for layer in (tech.TAP, tech.DIFF, tech.POLY) + STACK}
+        layers = {layer: self.layer(layer)
+                  for layer in (tech.TAP, tech.DIFF, tech.POLY, tech.CAPM, tech.RBODY) + STACK}
         source_drain = layers[tech.DIFF] - layers[tech.POLY]
+
+        # a poly resistor's body joins nothing, its heads are wires
+        layers[tech.POLY] = layers[tech.POLY] - layers[tech.RBODY]
+        self.extractor.register(layers[tech.POLY], "poly_wire")
         self.extractor.register(source_drain, "source_drain")
+
+        # a via3 on a MIM top plate lands on capm and not on the met3 below
+        top_plate = layers[tech.VIA3].overlapping(layers[tech.CAPM])
+        layers[tech.VIA3] = layers[tech.VIA3].not_overlapping(layers[tech.CAPM])
+        self.extractor.register(top_plate, "top_plate")
+        self.extractor.register(layers[tech.VIA3], "via3_met3")
+        self.extractor.connect(layers[tech.CAPM])
+        self.extractor.connect(top_plate)
+        self.extractor.connect(layers[tech.CAPM], top_plate)
+        self.extractor.connect(top_plate, layers[tech.MET4])
 
         # conductors and cuts
         below = (layers[tech.TAP], source_drain, layers[tech.POLY])

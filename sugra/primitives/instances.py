@@ -7,7 +7,7 @@ import tomllib
 
 from sugra import BUILD, ROOT, devices, tech
 from sugra.layout import Canvas
-from sugra.primitives import pairs, rings
+from sugra.primitives import arrays, pairs, rings
 from sugra.primitives.strongarm import strongarm
 
 INSTANCES = ROOT / "designs" / "primitives" / "instances.toml"
@@ -68,6 +68,41 @@ def single(name, size, ring_kind, net, out=None):
     return canvas
 
 
+def capacitors(name, size, out=None):
+    """A common-centroid MIM array in a p+ ring, its dummies on vss."""
+    groups = size["groups"]
+    share = size["nx"] * size["ny"] // len(groups)
+    grid = arrays.assign(size["nx"], size["ny"], {group: share for group in groups})
+    canvas, ports = arrays.cap_array(grid, w=size["w"], l=size["l"], name=name, out=out)
+    ring, (x1, y1, x2, y2) = rings.guard_ring_ptap(canvas, bbox(canvas), out=out)
+
+    # shields and dummies down to the ring's right side
+    x, y = ports.pop("_shield")
+    strip = x2 - tech.TAP_WIDTH / 2
+    canvas.via(strip, y, tech.MET1, tech.MET4, along="y")
+    canvas.hwire(tech.MET4, x, strip, y, width=arrays.STUB)
+    del ports["_dummy"]
+    label(canvas, {**ports, **ring})
+    return canvas
+
+
+def resistors(name, size, out=None):
+    """A res_high_po ladder in a p+ ring, its end dummies on vss."""
+    canvas, ports = arrays.res_array(size["units"], w=size["w"], l=size["l"], name=name,
+                                     out=out)
+    # psdm of the ring and of the row stand apart by psdm.1
+    ring, (x1, _, x2, _) = rings.guard_ring_ptap(canvas, bbox(canvas), margin=0.5, out=out)
+
+    # each head of an end dummy joins the ring beside it
+    for k, (px1, py1, px2, py2) in enumerate(ports.pop("_dummies")):
+        if k < 2:
+            canvas.box(tech.MET1, x1 + tech.TAP_WIDTH / 2, py1, px2, py2)
+        else:
+            canvas.box(tech.MET1, px1, py1, x2 - tech.TAP_WIDTH / 2, py2)
+    label(canvas, {**ports, **ring})
+    return canvas
+
+
 def build(name, sizes=None, out=None):
     sizes = sizes or load()
     if name == "pair_interdigitated":
@@ -86,13 +121,17 @@ def build(name, sizes=None, out=None):
         return single(name, sizes[name], "ptap", "vss", out)
     if name == "guard_ring_ntap":
         return single(name, sizes[name], "ntap", "vdd", out)
+    if name == "cap_array":
+        return capacitors(name, sizes[name], out)
+    if name == "res_array":
+        return resistors(name, sizes[name], out)
     if name == "strongarm":
         return strongarm(name="strongarm", out=out).canvas
     raise KeyError(f"no test instance named {name}")
 
 
 NAMES = ("pair_interdigitated", "pair_common_centroid", "mirror",
-         "guard_ring_ptap", "guard_ring_ntap", "strongarm")
+         "guard_ring_ptap", "guard_ring_ntap", "strongarm", "cap_array", "res_array")
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or NAMES:

@@ -1,0 +1,14 @@
+* ------------------------------------------------------------------
+* res_tap_open.spice    ideal ladder with tap t4 unconnected
+* ------------------------------------------------------------------
+
+.subckt res_array t0 t1 t2 t3 t4 t5 t6 t7 t8 vss
+r1 t0 t1 1428.2
+r2 t1 t2 1428.2
+r3 t2 t3 1428.2
+r4 t3 mid 1428.2
+r5 mid t5 1428.2
+r6 t5 t6 1428.2
+r7 t6 t7 1428.2
+r8 t7 t8 1428.2
+.ends res_array
