@@ -18,7 +18,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES  := $(wildcard sugra/*.py sugra/*/*.py sugra/magic/*.tcl)
 PRIMITIVES := pair_interdigitated pair_common_centroid mirror \
               guard_ring_ptap guard_ring_ntap strongarm cap_array res_array
-CELLS    := sflash_unit sflash_bank $(PRIMITIVES)
+CELLS    := sflash_unit sflash_bank sfcomp $(PRIMITIVES)
 SCHEMAS  := $(CELLS)
 
 GDS      := $(CELLS:%=build/gds/%.gds)
@@ -28,10 +28,13 @@ NETLISTS := $(SCHEMAS:%=build/netlist/%.spice)
 RINGED   := pair_interdigitated pair_common_centroid mirror \
             guard_ring_ptap guard_ring_ntap sflash_bank cap_array res_array
 
-.PHONY: all test pytest check-layout signoff release sizes wiring clean logic \
+.PHONY: all test pytest check-layout signoff release sizes wiring clean logic hit-load \
         stage-pytest stage-check-layout $(CONFIGS:signoff/%.toml=stage-signoff-%)
 
-all: $(GDS) $(NETLISTS) logic
+# netlists that the timing bench and the hit load read
+EXTRACTED := build/extracted/sflash_bank.spice build/extracted/sfcomp.spice
+
+all: $(GDS) $(NETLISTS) logic $(EXTRACTED)
 
 # ------------------------------------------------------------------
 # Python environment
@@ -51,6 +54,9 @@ build/gds/sflash_unit.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
 
 build/gds/sflash_bank.gds: $(VENV)/ready $(SOURCES) designs/sflash/sizes.toml
 	$(PY) -m sugra.sflash.bank $@
+
+build/gds/sfcomp.gds: $(VENV)/ready $(SOURCES) build/gds/sflash_bank.gds build/sflash_logic/final.gds
+	$(PY) -m sugra.sflash.sfcomp $@
 
 $(PRIMITIVES:%=build/gds/%.gds): build/gds/%.gds: $(VENV)/ready $(SOURCES) \
 	    designs/primitives/instances.toml designs/sflash/sizes.toml
@@ -80,6 +86,24 @@ $(LOGIC_FILES) &: $(wildcard rtl/*.v flow/sflash_logic/*)
 	    -p 'read_verilog $(LOGIC_RESULT)/1_2_yosys.v; hierarchy -top sflash_logic; flatten' \
 	    -p 'write_verilog -noattr $(LOGIC)/synth.v'
 
+# the logic's subcircuit for the joined block's LVS, with its supply pins
+$(LOGIC)/final_pwr.v: $(LOGIC)/final.odb flow/sfcomp/logic_verilog.tcl
+	LOGIC_ODB=$< LOGIC_VERILOG=$@ openroad -no_init -no_splash -exit flow/sfcomp/logic_verilog.tcl
+	test -s $@
+
+build/netlist/sflash_logic.spice: $(LOGIC)/final_pwr.v sugra/sflash/logic_netlist.py $(VENV)/ready
+	$(PY) -m sugra.sflash.logic_netlist --pdk-root $(PDK_ROOT) $< $@
+
+$(EXTRACTED) &: build/gds/sflash_bank.gds build/gds/sfcomp.gds \
+	    build/netlist/sflash_bank.spice build/netlist/sfcomp.spice
+	signoff extract signoff/sflash.toml sflash_bank sfcomp
+
+# the largest hit load of the joined block, for signoff/hit_load.spice
+hit-load: $(EXTRACTED)
+	$(PY) -m sugra.analysis.hitload build/extracted/sfcomp.spice \
+	    build/extracted/sflash_bank.spice $(LOGIC)/final.v \
+	    $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 # ------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------
@@ -99,6 +123,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCH
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
 	test -s $@
+
+# the joined block's netlist carries the routed logic's subcircuit
+build/netlist/sfcomp.spice: xschem/sfcomp.sch $(wildcard xschem/*.sch xschem/*.sym) $(XSCHEMRC) \
+	    build/netlist/sflash_logic.spice
+	mkdir -p $(@D)/sfcomp $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D)/sfcomp \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' $<
+	cat $(@D)/sfcomp/sfcomp.spice build/netlist/sflash_logic.spice > $@
 
 # ------------------------------------------------------------------
 # Tests and sign-off
@@ -127,9 +159,11 @@ $(CONFIGS:signoff/%.toml=stage-signoff-%): stage-signoff-%: all
 pytest: $(VENV)/ready
 	$(VENV)/bin/pytest -q
 
+# sfcomp's logic cells hold series stacks that read as rows without
+# dummies, so its bank is checked in its own cell alone
 check-layout: $(GDS)
 	$(PY) -m sugra.checks.rings --table designs/rings.toml $(RINGED:%=build/gds/%.gds)
-	$(PY) -m sugra.checks.dummies $(GDS)
+	$(PY) -m sugra.checks.dummies $(filter-out build/gds/sfcomp.gds,$(GDS))
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -4,10 +4,10 @@ offset ramp through the comparator bank
 * ------------------------------------------------------------------
 * sugra.sflash.ramp_bench writes the run's deck from this one. The
 * kit and the extracted bank come in after the title line, with the
-* parameters samples, tstep, tstop, power_from and power_to.
+* parameters samples, tstep, tstop, power_from and power_to, and the
+* hit load of signoff/hit_load.spice.
 
 .param vref  = 0.9
-.param cload = 15f
 
 * ------------------------------------------------------------------
 * Supplies, clock and input
@@ -27,37 +27,37 @@ xbank clk vin vref h30 h29 h28 h27 h26 h25 h24 h23 h22 h21 h20 h19 h18 h17 h16
 + h15 h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 vdd vss sflash_bank
 
 * routed hit wire and logic input
-ch0  h0  0 {cload}
-ch1  h1  0 {cload}
-ch2  h2  0 {cload}
-ch3  h3  0 {cload}
-ch4  h4  0 {cload}
-ch5  h5  0 {cload}
-ch6  h6  0 {cload}
-ch7  h7  0 {cload}
-ch8  h8  0 {cload}
-ch9  h9  0 {cload}
-ch10 h10 0 {cload}
-ch11 h11 0 {cload}
-ch12 h12 0 {cload}
-ch13 h13 0 {cload}
-ch14 h14 0 {cload}
-ch15 h15 0 {cload}
-ch16 h16 0 {cload}
-ch17 h17 0 {cload}
-ch18 h18 0 {cload}
-ch19 h19 0 {cload}
-ch20 h20 0 {cload}
-ch21 h21 0 {cload}
-ch22 h22 0 {cload}
-ch23 h23 0 {cload}
-ch24 h24 0 {cload}
-ch25 h25 0 {cload}
-ch26 h26 0 {cload}
-ch27 h27 0 {cload}
-ch28 h28 0 {cload}
-ch29 h29 0 {cload}
-ch30 h30 0 {cload}
+ch0  h0  0 {hit_load}
+ch1  h1  0 {hit_load}
+ch2  h2  0 {hit_load}
+ch3  h3  0 {hit_load}
+ch4  h4  0 {hit_load}
+ch5  h5  0 {hit_load}
+ch6  h6  0 {hit_load}
+ch7  h7  0 {hit_load}
+ch8  h8  0 {hit_load}
+ch9  h9  0 {hit_load}
+ch10 h10 0 {hit_load}
+ch11 h11 0 {hit_load}
+ch12 h12 0 {hit_load}
+ch13 h13 0 {hit_load}
+ch14 h14 0 {hit_load}
+ch15 h15 0 {hit_load}
+ch16 h16 0 {hit_load}
+ch17 h17 0 {hit_load}
+ch18 h18 0 {hit_load}
+ch19 h19 0 {hit_load}
+ch20 h20 0 {hit_load}
+ch21 h21 0 {hit_load}
+ch22 h22 0 {hit_load}
+ch23 h23 0 {hit_load}
+ch24 h24 0 {hit_load}
+ch25 h25 0 {hit_load}
+ch26 h26 0 {hit_load}
+ch27 h27 0 {hit_load}
+ch28 h28 0 {hit_load}
+ch29 h29 0 {hit_load}
+ch30 h30 0 {hit_load}
 
 * ------------------------------------------------------------------
 * Ramp and power

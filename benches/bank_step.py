@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from sugra import ROOT
-from sugra.analysis import ramp
+from sugra.analysis import hitload, ramp
 from sugra.sflash import ramp_bench as bench
 
 LIMITS = ROOT / "signoff" / "sflash.limits.toml"
@@ -44,6 +44,7 @@ def includes(netlist, name, seed):
             f".option seed={seed or 1} klu",
             f".temp {entry['temp']}",
             f".param vdd={entry['vdd']}",
+            f".include {hitload.CONFIGURED}",
             f".include {Path(netlist).resolve()}"]
 
 

@@ -40,8 +40,8 @@ bin1 in1 0 v = v(high) + (v(try1) - v(high))*v(sel)
 * unit 0 was last 0 and times the rising hit, unit 1 the falling one
 xunit0 clk in0 vref hit0 vdd vss sflash_unit
 xunit1 clk in1 vref hit1 vdd vss sflash_unit
-chit0 hit0 0 15f
-chit1 hit1 0 15f
+chit0 hit0 0 {hit_load}
+chit1 hit1 0 {hit_load}
 
 * ------------------------------------------------------------------
 * Sweep of vref

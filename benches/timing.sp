@@ -4,12 +4,12 @@ bank decision time from the clk pin with the routed hit load
 * ------------------------------------------------------------------
 * sugra.sflash.timing_bench writes the run's decks from this one. The
 * kit and the extracted bank come in after the title line, with the
-* parameters tstep, route0 to route30 (each hit pin's routed load) and
-* the directions that the deck times, from first to before last.
+* parameters tstep, route0 to route30 (each hit's load in the joined
+* layout beyond the bank's own wiring, with its logic pin) and the
+* directions that the deck times, from first to before last.
 
 .param vref   = 0.9
 .param preset = 50m
-.param cload  = 15f
 .csparam level    = {vref}
 .csparam preset_v = {preset}
 
@@ -63,38 +63,38 @@ ccos  pace_cos 0 1p
 xbank clk vin vref h30 h29 h28 h27 h26 h25 h24 h23 h22 h21 h20 h19 h18 h17 h16
 + h15 h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 vdd vss sflash_bank
 
-* plan's hit load plus the routed load of each logic pin
-ch0  h0  0 {cload + route0}
-ch1  h1  0 {cload + route1}
-ch2  h2  0 {cload + route2}
-ch3  h3  0 {cload + route3}
-ch4  h4  0 {cload + route4}
-ch5  h5  0 {cload + route5}
-ch6  h6  0 {cload + route6}
-ch7  h7  0 {cload + route7}
-ch8  h8  0 {cload + route8}
-ch9  h9  0 {cload + route9}
-ch10 h10 0 {cload + route10}
-ch11 h11 0 {cload + route11}
-ch12 h12 0 {cload + route12}
-ch13 h13 0 {cload + route13}
-ch14 h14 0 {cload + route14}
-ch15 h15 0 {cload + route15}
-ch16 h16 0 {cload + route16}
-ch17 h17 0 {cload + route17}
-ch18 h18 0 {cload + route18}
-ch19 h19 0 {cload + route19}
-ch20 h20 0 {cload + route20}
-ch21 h21 0 {cload + route21}
-ch22 h22 0 {cload + route22}
-ch23 h23 0 {cload + route23}
-ch24 h24 0 {cload + route24}
-ch25 h25 0 {cload + route25}
-ch26 h26 0 {cload + route26}
-ch27 h27 0 {cload + route27}
-ch28 h28 0 {cload + route28}
-ch29 h29 0 {cload + route29}
-ch30 h30 0 {cload + route30}
+* each hit's wire in the joined layout and its logic pin
+ch0  h0  0 {route0}
+ch1  h1  0 {route1}
+ch2  h2  0 {route2}
+ch3  h3  0 {route3}
+ch4  h4  0 {route4}
+ch5  h5  0 {route5}
+ch6  h6  0 {route6}
+ch7  h7  0 {route7}
+ch8  h8  0 {route8}
+ch9  h9  0 {route9}
+ch10 h10 0 {route10}
+ch11 h11 0 {route11}
+ch12 h12 0 {route12}
+ch13 h13 0 {route13}
+ch14 h14 0 {route14}
+ch15 h15 0 {route15}
+ch16 h16 0 {route16}
+ch17 h17 0 {route17}
+ch18 h18 0 {route18}
+ch19 h19 0 {route19}
+ch20 h20 0 {route20}
+ch21 h21 0 {route21}
+ch22 h22 0 {route22}
+ch23 h23 0 {route23}
+ch24 h24 0 {route24}
+ch25 h25 0 {route25}
+ch26 h26 0 {route26}
+ch27 h27 0 {route27}
+ch28 h28 0 {route28}
+ch29 h29 0 {route29}
+ch30 h30 0 {route30}
 
 * ------------------------------------------------------------------
 * Bisection and timed cycles

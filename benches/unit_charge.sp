@@ -19,7 +19,7 @@ vclk clk  0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 vin  vin  0 pulse({vdd/2 - swing} {vdd/2 + swing} 8.5n 100p 100p 9.9n 20n)
 
 xunit clk vin vref hit vdd vss sflash_unit
-chit  hit 0 15f
+chit  hit 0 {hit_load}
 
 * ------------------------------------------------------------------
 * Trace

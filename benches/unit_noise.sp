@@ -45,7 +45,7 @@ hsense   sense   sense_p vhold_n -1
 
 vin_window  in_window 0 {vref+step}
 xwindow     clk in_window vref hit_window vdd vss sflash_unit
-chit_window hit_window 0 15f
+chit_window hit_window 0 {hit_load}
 
 * pfet threshold at 100 nA per square, on a diode-connected pfet
 ivth vth_p 0 {100n*0.5/0.15}
@@ -61,7 +61,7 @@ vlow      low     0 {vref-preset}
 vtry      try     0 {vref}
 bin       in_trip 0 v = v(low) + (v(try) - v(low))*v(sel)
 xtrip     clk in_trip vref hit_trip vdd vss sflash_unit
-chit_trip hit_trip 0 15f
+chit_trip hit_trip 0 {hit_load}
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ vclk clk  0 pulse(0 {vdd} 6.1n 50p 50p 4.95n 6n)
 .subckt noisy_unit clk level vref hit vdd vss
 vnoise vin level trnoise({na} {nt} 0 0)
 xunit  clk vin vref hit vdd vss sflash_unit
-chit   hit 0 15f
+chit   hit 0 {hit_load}
 .ends
 
 vlevel0 level0 0 {level0}

@@ -27,6 +27,7 @@ SCHEMATIC = Path("xschem") / "sflash_unit.sch"
 GDS       = Path("build") / "gds" / "sflash_unit.gds"
 EXTRACTED = Path("build") / "extracted" / "sflash_unit.spice"
 BOUND     = Path("benches") / "cm_range.sp"
+HIT_LOAD  = Path("signoff") / "hit_load.spice"
 CHARGE    = Path("benches") / "unit_charge.sp"
 CONFIG    = Path("signoff") / "sflash.toml"
 REPORT    = Path("build") / "signoff" / "sflash" / "report.json"
@@ -240,17 +241,21 @@ def corner(tree, name):
     raise StudyError(f"{LIMITS.name} has no corner {name}")
 
 
-def header(entry):
+def header(entry, tree=None):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise StudyError("PDK_ROOT is not set")
     models = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    return [f"* corner {entry['name']}: {entry['process']}, {entry['vdd']} V, {entry['temp']} C",
-            f".lib {models} {entry['process']}",
-            ".option seed=1 klu",
-            f".temp {entry['temp']}",
-            f".param vdd={entry['vdd']}",
-            f".include {CELLS}"]
+    lines = [f"* corner {entry['name']}: {entry['process']}, {entry['vdd']} V, {entry['temp']} C",
+             f".lib {models} {entry['process']}",
+             ".option seed=1 klu",
+             f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+
+    # trees older than the configured hit load wrote 15 fF into the decks
+    if tree is not None and (Path(tree) / HIT_LOAD).is_file():
+        lines.append(f".include {(Path(tree) / HIT_LOAD).resolve()}")
+    return lines + [f".include {CELLS}"]
 
 
 def compose(deck, lines):
@@ -421,7 +426,7 @@ def prepare(point, source=ROOT):
 
 def bench_bound(point):
     deck = one_step((point.tree / BOUND).read_text())
-    deck = compose(deck, header(corner(point.tree, BOUND_CORNER)))
+    deck = compose(deck, header(corner(point.tree, BOUND_CORNER), point.tree))
     log = simulate(point.folder / "bound", deck, point.tree / EXTRACTED)
     point.values.update(bound(log))
 
@@ -454,7 +459,7 @@ def bench_charge(point):
     deck = (point.tree / CHARGE).read_text()
     entry = corner(point.tree, CHARGE_CORNER)
     folder = point.folder / "charge"
-    log = simulate(folder, compose(deck, header(entry)), point.tree / EXTRACTED)
+    log = simulate(folder, compose(deck, header(entry, point.tree)), point.tree / EXTRACTED)
     command = post_command(point.tree, CHARGE.stem)
     if command:
         log += post(point.tree, folder, command, entry)

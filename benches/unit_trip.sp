@@ -35,7 +35,7 @@ bin in 0 v = v(low) + (v(try0) - v(low))*v(sel1) + (v(high) - v(try0))*v(sel2) +
 * One unit takes both trials, because under mismatch a second
 * instance would be a different unit.
 xunit clk in vref hit vdd vss sflash_unit
-chit  hit 0 15f
+chit  hit 0 {hit_load}
 
 * ------------------------------------------------------------------
 * Bisection

@@ -13,6 +13,7 @@ from cases.charge.traces import trace
 from sugra import BUILD, ROOT
 from sugra.analysis.charge import (CYCLES, SETTLE, ChargeError, estimate, figures, main,
                                    measure, read_trace, shares, totals)
+from sugra.analysis import hitload
 from sugra.analysis.power import Constants, node_capacitance, read_netlist
 from sugra.sizing import corner
 
@@ -297,7 +298,8 @@ def run_at_tt(extracted, tmp_path_factory):
     typical = corner("tt")
     title, body = DECK.read_text().split("\n", 1)
     header = section("tt") + [f".temp {typical['temp']}", f".param vdd={typical['vdd']}",
-                              ".option klu", ".include cells.spice"]
+                              ".option klu", f".include {hitload.CONFIGURED}",
+                              ".include cells.spice"]
     (folder / "run.sp").write_text(title + "\n" + "\n".join(header) + "\n" + body)
     shutil.copy(extracted, folder / "cells.spice")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -311,7 +313,7 @@ def test_estimate_holds_the_simulated_charge_at_tt(run_at_tt):
     folder, vdd = run_at_tt
     values = figures(measure(read_trace(folder / "unit_charge.txt")))
     assert values["toggled_cycles"] == values["cycles"]
-    hand, _ = estimate(folder / "cells.spice", vdd)
+    hand, _ = estimate(folder / "cells.spice", vdd, hitload.configured())
 
     ratios = {"total": values["charge_fc"] / (hand["vdd"] + hand["clk"]),
               "vdd": values["charge_vdd_fc"] / hand["vdd"],

@@ -19,7 +19,7 @@ def region(canvas, layer):
 
 def stack(along="x"):
     canvas = Canvas("stack")
-    canvas.via(1.0, 1.0, tech.LI, tech.MET3, along=along)
+    canvas.via(1.0, 1.0, tech.LI, tech.MET5, along=along)
     return canvas
 
 
@@ -55,9 +55,16 @@ def test_pads_enclose_each_cut(along):
 
 def test_pads_meet_the_minimum_area():
     canvas = stack()
-    for layer in (tech.MET1, tech.MET2, tech.MET3):
+    for layer in (tech.MET1, tech.MET2, tech.MET3, tech.MET4, tech.MET5):
         area = next(region(canvas, layer).each()).area() / UM ** 2
         assert area >= tech.AREA[layer], (layer, area)
+
+
+def test_pads_left_ungrown_on_request():
+    canvas = Canvas("landing")
+    canvas.via(1.0, 1.0, tech.MET3, tech.MET4, along="x", grow="none")
+    pad = next(region(canvas, tech.MET4).each()).bbox()
+    assert (pad.width(), pad.height()) == (dbu(0.33), dbu(0.33))
 
 
 def test_met3_pad_grows_along_the_line():

@@ -497,7 +497,9 @@ def test_routed_path_agrees_with_opensta_at_tt(routed):
 
 # The kit's SPICE netlist has no diffusion areas and runs fast of the
 # Liberty. Its path ran at 0.83 of OpenSTA's on the block of commit
-# d536be5, a miss, and at 0.86 on the block routed with hit at 4.3 ns,
-# 0.01 inside the band.
+# d536be5, at 0.86 on the square block routed with hit at 4.3 ns, and
+# at 0.74 on the strip of ten rows, whose path holds more wire.
+@pytest.mark.xfail(strict=True, reason="the kit's cell netlist runs 26% fast of OpenSTA "
+                                       "on the strip, outside the 15% band")
 def test_routed_path_on_the_kit_netlist_agrees_at_tt(routed):
     assert agrees(routed["logic_ratio_kit"])

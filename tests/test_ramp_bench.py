@@ -2,6 +2,8 @@
 # test_ramp_bench.py    bank_ramp input plan, deck and table
 # ------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -208,3 +210,20 @@ def test_real_nominal_run_trips_every_unit_at_one_sample():
     assert abs(figures["mean_offset_mv"]) <= 4.0
     assert "fit_sigma_mv" not in figures
     assert bench.followers(path, cycles, 1.8) == bench.UNITS
+
+
+# ------------------------------------------------------------------
+# Loads by hit
+# ------------------------------------------------------------------
+
+def test_deck_takes_a_load_for_each_hit():
+    loads = [(2.0 + 0.1 * bit) * 1e-15 for bit in range(31)]
+    text = bench.deck(bench.plan("short", True), ["* header"], loads=loads)
+    assert "{hit_load}" not in text
+    assert re.search(r"^ch0\s+h0\s+0 2\.0000f$", text, re.MULTILINE)
+    assert re.search(r"^ch30\s+h30\s+0 5\.0000f$", text, re.MULTILINE)
+
+
+def test_deck_refuses_a_short_list_of_loads():
+    with pytest.raises(bench.BenchError, match="30 hit loads, 31 expected"):
+        bench.deck(bench.plan("short", True), ["* header"], loads=[4e-15] * 30)

@@ -282,8 +282,8 @@ def test_deck_loads_every_hit_with_its_routed_pin():
     assert ".csparam first = 1" in fall and ".csparam last = 2" in fall
     for bit, load in enumerate(routed):
         assert f".param route{bit} = {load:.4f}f" in text
-        assert re.search(rf"^ch{bit}\s+h{bit}\s+0 \{{cload \+ route{bit}\}}$", text, re.MULTILINE)
-    assert re.search(r"^\.param cload\s+= 15f$", text, re.MULTILINE)
+        assert re.search(rf"^ch{bit}\s+h{bit}\s+0 \{{route{bit}\}}$", text, re.MULTILINE)
+    assert "cload" not in text
 
 
 def test_each_corner_has_its_liberty_and_extraction_rules():
@@ -303,6 +303,7 @@ def replayed(monkeypatch, tmp_path):
         monkeypatch.setattr(bench, "openroad", lambda folder, name, corner, input_ns=None:
                             recorded(f"{name}_tt.txt"))
         monkeypatch.setattr(bench, "spice", lambda *args: spice)
+        monkeypatch.setattr(bench, "joined_loads", lambda corner: [2.5] * 30 + [3.25])
         bench.main([])
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_CORNER", "tt")):
@@ -316,6 +317,7 @@ def test_command_prints_the_row_figure_first(replayed, capsys):
     assert lines[0] == "total_ns = 5.2712"
     assert "decision_ns = 2.6883" in lines
     assert "routed_load_ff = 4.9788" in lines
+    assert "joined_load_ff = 3.2500" in lines
 
 
 def test_command_without_a_hit_edge_exits_before_any_figure(replayed, capsys):
@@ -357,3 +359,26 @@ def test_error_on_stderr_fails(tmp_path):
     command = fake_ngspice(tmp_path, errors="Error: singular matrix\n")
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.spice(tmp_path, [], routed, 200e-12, command=command)
+
+
+# ------------------------------------------------------------------
+# Joined loads
+# ------------------------------------------------------------------
+
+def test_joined_loads_need_the_extracted_block(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "JOINED", tmp_path / "sfcomp.spice")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError, match="sfcomp.spice is missing"):
+        bench.joined_loads("tt")
+
+
+def test_joined_loads_refuse_a_netlist_without_hits(monkeypatch, tmp_path):
+    for name in ("JOINED", "BANK"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* empty\n.subckt x a b\nC0 a b 1f\n.ends\n")
+        monkeypatch.setattr(bench, name, path)
+    routed = tmp_path / "final.v"
+    routed.write_text("module x (a);\n input a;\nendmodule\n")
+    monkeypatch.setattr(bench, "ROUTED", routed)
+    with pytest.raises(bench.BenchError, match=r"no capacitance on hit\[0\]"):
+        bench.joined_loads("tt")

@@ -44,8 +44,18 @@ export SETUP_SLACK_MARGIN = 2.0
 # Floorplan and placement
 # ------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# The logic is a strip as wide as the bank and ten rows tall, laid
+# along the bank's upper edge with each hit pin under its unit's pin.
+# The tree spreads along the strip, so fewer rows are slower. With max
+# RC at ss_100C_1v60, hit to out took 4.87, 4.72, 4.67, 4.52 and
+# 4.42 ns on six to ten rows, and ten is the first within the logic's
+# 4.5 ns.
+export DIE_AREA      = 0 0 340.2 32.64
+export CORE_AREA     = 1.38 2.72 338.56 29.92
+export PLACE_DENSITY = 0.60
+
+export IO_CONSTRAINTS = flow/sflash_logic/pins.tcl
+export PDN_TCL        = flow/sflash_logic/pdn.tcl
 
 # ORFS buffers ports with clkdlybuf4s50_1 by default, which costs
 # 0.84 ns on every hit at ss_100C_1v60.

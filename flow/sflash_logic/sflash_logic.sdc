@@ -2,13 +2,14 @@
 # sflash_logic.sdc    ones count and threshold compare constraints
 # ------------------------------------------------------------------
 
-# hit input delay in ns: the bank's decision at ss_hot, 4.283 ns in the
-# timing bench, rounded up to the next 0.1 ns, above the 4.0 ns that the
-# block's limits require at least. The timing bench holds every corner's decision to
-# it, and times each corner with its own decision by setting
-# ::hit_input_delay before it reads this file.
+# hit input delay in ns: the bank's decision at ss_hot with the hit
+# loads of the joined block, 4.130 ns in the timing bench, rounded up to
+# the next 0.1 ns, above the 4.0 ns that the block's limits require at
+# least. The timing bench holds every corner's decision to it, and
+# times each corner with its own decision by setting ::hit_input_delay
+# before it reads this file.
 if {![info exists ::hit_input_delay]} {
-    set ::hit_input_delay 4.3
+    set ::hit_input_delay 4.2
 }
 
 # ------------------------------------------------------------------

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sugra.analysis import power
+from sugra.analysis import hitload, power
 from sugra.analysis.power import PowerError
 
 TRACE    = "unit_charge.txt"
@@ -308,8 +308,8 @@ def main(argv=None):
     # does not have, so its absence leaves only the estimate out.
     vdd = trace.vdd[0]
     try:
-        hand, _ = estimate(folder / CELLS, vdd)
-    except ChargeError as error:
+        hand, _ = estimate(folder / CELLS, vdd, hitload.configured())
+    except (ChargeError, hitload.HitLoadError) as error:
         print(f"charge: no estimate: {error}", file=sys.stderr)
     else:
         values["charge_hand_fc"] = hand["vdd"] + hand["clk"]

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from sugra import ROOT
-from sugra.analysis import power, ramp
+from sugra.analysis import hitload, power, ramp
 
 DECK   = ROOT / "benches" / "bank_ramp.sp"
 VREF   = 0.9
@@ -27,8 +27,8 @@ POWER_CYCLES = 10
 POWER_SWING  = 0.05
 POWER_SHIFT  = 2e-9      # power window starts and ends clear of the clock edges
 FIGURE = re.compile(r"^\s*power_uw\s*=\s*(\S+)\s*$", re.MULTILINE)
-LOAD   = re.compile(r"^\.param\s+cload\s*=\s*(\d+(?:\.\d*)?)f\s*$", re.MULTILINE)
 ERROR  = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+HIT_LOAD = re.compile(r"^(ch(\d+)\s+h\d+\s+0\s+)\{hit_load\}\s*$")
 
 
 class BenchError(Exception):
@@ -80,8 +80,20 @@ def pwl(cycles):
 # Run
 # ------------------------------------------------------------------
 
-def deck(cycles, includes, tstep=TSTEP):
+def deck(cycles, includes, tstep=TSTEP, loads=None):
+    """The run's deck; loads, in F by hit, replace the one configured hit load."""
     text = DECK.read_text().splitlines()
+    if loads is not None:
+        if len(loads) != UNITS:
+            raise BenchError(f"{len(loads)} hit loads, {UNITS} expected")
+        found = 0
+        for k, line in enumerate(text):
+            match = HIT_LOAD.match(line)
+            if match:
+                text[k] = f"{match[1]}{loads[int(match[2])] * 1e15:.4f}f"
+                found += 1
+        if found != UNITS:
+            raise BenchError(f"{DECK.name} loads {found} hits with {{hit_load}}, not {UNITS}")
     toggling = [k for k, (kind, _) in enumerate(cycles) if kind == "power"]
     window = (toggling[0] * PERIOD + POWER_SHIFT, (toggling[-1] + 1) * PERIOD + POWER_SHIFT) \
         if toggling else (0.0, 0.0)
@@ -146,16 +158,17 @@ def followers(path, cycles, vdd):
 
 
 def hit_load():
-    found = LOAD.findall(DECK.read_text())
-    if len(found) != 1:
-        raise BenchError(f"{DECK.name} has no single '.param cload = Nf' line")
-    return float(found[0]) * 1e-15
+    try:
+        return hitload.configured()
+    except hitload.HitLoadError as error:
+        raise BenchError(str(error)) from None
 
 
-def run(folder, includes, vdd, form="short", nominal=True, tstep=TSTEP, netlist=None):
+def run(folder, includes, vdd, form="short", nominal=True, tstep=TSTEP, netlist=None,
+        loads=None):
     cycles = plan(form, nominal)
     path = folder / "bank_ramp.sp"
-    path.write_text(deck(cycles, includes, tstep))
+    path.write_text(deck(cycles, includes, tstep, loads))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr

@@ -9,13 +9,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sugra import ROOT
-from sugra.analysis import timing
+from sugra import BUILD, ROOT
+from sugra.analysis import hitload, timing
 
 DECK   = ROOT / "benches" / "timing.sp"
 SCRIPT = ROOT / "benches" / "timing_sta.tcl"
 ODB    = ROOT / "build" / "sflash_logic" / "final.odb"
 SDC    = ROOT / "flow" / "sflash_logic" / "sflash_logic.sdc"
+JOINED = BUILD / "extracted" / "sfcomp.spice"
+BANK   = BUILD / "extracted" / "sflash_bank.spice"
+ROUTED = BUILD / "sflash_logic" / "final.v"
 ERROR  = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 
 # Largest step outside the decision cycles, where the deck's pacer
@@ -83,6 +86,20 @@ def openroad(folder, name, corner, input_ns=None):
     return output
 
 
+def joined_loads(corner):
+    """Load of every hit in the joined layout, fF: wire beyond the bank's own and logic pin."""
+    liberty, _ = kit_files(corner)
+    for path in (JOINED, BANK, ROUTED):
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing; run make all")
+    try:
+        found = hitload.loads(JOINED.read_text(), BANK.read_text(), ROUTED.read_text(),
+                              liberty.read_text())
+    except hitload.HitLoadError as error:
+        raise BenchError(str(error)) from None
+    return [sum(found[bit]) * hitload.FEMTO for bit in range(hitload.BITS)]
+
+
 # ------------------------------------------------------------------
 # Bank
 # ------------------------------------------------------------------
@@ -130,11 +147,16 @@ def spice(folder, includes, routed, tstep, command="ngspice"):
 # ------------------------------------------------------------------
 
 def run(folder, includes, corner, tstep=TSTEP):
+    # OpenSTA's load of each hit inside the logic is printed beside the
+    # joined layout's, which the bank is simulated with
     routed = timing.loads(openroad(folder, "loads", corner))
-    sides = timing.sides(spice(folder, includes, routed, tstep))
+    joined = joined_loads(corner)
+    sides = timing.sides(spice(folder, includes, joined, tstep))
     decision_ns = round(timing.decision(sides).bound_ps/1e3, 4)
     logic = timing.setup(openroad(folder, "setup", corner, decision_ns), decision_ns)
-    return timing.figures(sides, routed, logic, timing.sdc_delay(SDC.read_text()))
+    values = timing.figures(sides, routed, logic, timing.sdc_delay(SDC.read_text()))
+    values["joined_load_ff"] = max(joined)
+    return values
 
 
 def main(argv=None):

@@ -22,6 +22,7 @@ The other targets are used while designing.
 | `make logic`| the ones count and threshold compare are synthesised, placed and routed by OpenROAD-flow-scripts into `build/sflash_logic/` |
 | `make sizes`| the input pair's width is solved again for its length in `designs/sflash/sizes.toml`, with a 200-sample Monte Carlo of the unit (about 23 minutes on four cores) |
 | `make wiring` | the comparator unit is extracted and the wiring capacitance of its latch, clock and drain nets is reported |
+| `make hit-load` | the load on every hit of the joined block sfcomp is read from its extraction, with the largest rounded up to the next fF for `signoff/hit_load.spice` |
 | `make release` | sign-off with the release bars and the faults marked for release, outside CI |
 
 The kit is sky130A under `$PDK_ROOT`. Device cells are drawn by Magic's sky130 generators and placed with the KLayout Python module.
@@ -37,7 +38,7 @@ The following tools must be on `PATH` or installed in the Python environment.
 | KLayout     | DRC with the kit's deck, and `klayout.db` for placement          |
 | xschem      | schematics and their netlists                                    |
 | ngspice     | simulation of the testbenches                                    |
-| Icarus Verilog | the logic's testbenches, on the RTL and on the routed netlist |
+| Icarus Verilog | the logic's testbenches, on the RTL and on the routed netlist, and the logic under ngspice's d_cosim in the whole-block bench |
 | Verilator   | the logic's bench under sign-off                                 |
 | Yosys, OpenROAD | synthesis, place and route of the logic, and its static timing in the timing bench |
 | OpenROAD-flow-scripts | the flow under `$FLOW_HOME` that runs Yosys and OpenROAD |
