@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------
-# sfcomp_power.tcl    logic power with every hit toggling
+# sfcomp_power.tcl    logic power from the co-simulation's activity
 # ------------------------------------------------------------------
 # sugra.sflash.sfcomp_bench runs this in openroad from the project's
-# root, with TIMING_LIBERTY and TIMING_RULES set.
+# root, with TIMING_LIBERTY, TIMING_RULES, TIMING_VCD and TIMING_SCOPE
+# set.
 
 read_liberty $::env(TIMING_LIBERTY)
 read_db build/sflash_logic/final.odb
@@ -13,8 +14,6 @@ set_propagated_clock [all_clocks]
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(TIMING_RULES)
 
-# OpenSTA spreads these activities through the cells as if the hits
-# toggled independently of one another
-set_power_activity -input_ports [get_ports hit*] -activity 1.0
-set_power_activity -input_ports [get_ports nth*] -activity 0.0
+# activity of every net from the co-simulation of the first copy
+read_vcd -scope $::env(TIMING_SCOPE) $::env(TIMING_VCD)
 report_power -digits 4

@@ -762,6 +762,19 @@ signoff plants each fault on one core (90 runs in 409 s). The nominal
 runs at 50 ps cost about 1.6 times a run at 100 ps, which the three
 nominal runs absorb in parallel with the samples.
 
+The whole-block bench of the joined sfcomp was priced before it was
+added to the sign-off. One cycle of the extracted bank with the logic
+under d_cosim took 4.0 s at 50 ps on a lightly loaded machine, the
+same as the bank alone, and 728 MB of memory against 721 MB. In the
+run of commit aef0d21 a nominal run of the bench took about 250 s on
+one core (the co-simulation of six cycles 40 s, bank_ramp's power run
+at the same loads about 190 s, OpenSTA the rest) and each of the two
+samples at tt about 107 s, about 970 core-seconds in all, within the 10
+minutes that the plan's section 14 gives sfcomp. That run of
+``signoff run signoff/sflash.toml``, alone on the machine apart from a
+few single benches, took 2382 s, spec 1945 s and faults 436 s, against
+1980 s for the whole stage in the CI run of commit 724c969.
+
 6. Review of the logic and the timing bench
 ===========================================
 

@@ -57,8 +57,8 @@ The bank_ramp bench steps vin once per clock cycle through vref ±130 mV,
 in steps of 8 mV within 60 mV of vref and 14 mV beyond (26 samples).
 vin moves 1 ns into each cycle, while the units are in reset, and each
 decision is paired with the vin applied before the rising edge that
-started it. Every hit carries 15 fF, which stands for the routed hit
-wire and the logic's input.
+started it. Every hit carries 4 fF, the largest hit load of the joined
+block sfcomp rounded up (section 9.2).
 
 The trip point of a unit is the midpoint between its last sample at 0
 and the first sample of its final run of 1s, and its offset is the trip
@@ -159,8 +159,8 @@ nominal bank has not been bisected.
 ================
 
 The table gives the figures of the extracted bank from
-``signoff run signoff/sflash.toml`` in the CI run of commit 1b07c0f. The
-rows with samples hold the mean over 30 banks at each corner.
+``signoff run signoff/sflash.toml`` on commit aef0d21, with every hit at
+4 fF. The rows with samples hold the mean over 30 banks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -186,21 +186,21 @@ rows with samples hold the mean over 30 banks at each corner.
      - met
    * - fit_recovery (%)
      - -6 to 6
-     - -0.02
+     - -0.03
      - -0.01
      - -0.03
      - met
    * - decision_time (ns)
      - 10
-     - 5.24
-     - 9.04
-     - 3.56
+     - 5.20
+     - 9.02
+     - 3.52
      - met
    * - power (µW)
      - 600
-     - 506.6
-     - 411.6
-     - 585.0
+     - 450.9
+     - 367.5
+     - 519.8
      - met
    * - area (µm²)
      - 10,000
@@ -215,12 +215,14 @@ rows with samples hold the mean over 30 banks at each corner.
      - 0.43
      - missed
 
-The power row is met at every corner, with 15.0 µW to spare at
-ff_cold. The trimmed unit draws 94.17 fC per cycle at ff_cold from vdd
-and clk together (section 6), which makes 569.3 µW for 31 units at
-1.95 V and 100 MHz, so the clock trunk and buffer take the remaining
-15.7 µW. Against the bank of commit 10fca7b (546.5, 443.8 and 632.1 µW)
-the trim saves 39.9, 32.2 and 47.1 µW at tt, ss_hot and ff_cold.
+The power row is met at every corner, with 80.2 µW to spare at
+ff_cold. The unit draws 83.34 fC per cycle at ff_cold from vdd and clk
+together (section 6), which makes 503.8 µW for 31 units at 1.95 V and
+100 MHz, so the clock trunk and buffer take the remaining 16.0 µW.
+Against the 15 fF that every hit carried in the CI run of commit
+1b07c0f (506.6, 411.6 and 585.0 µW), the joined block's load saves
+55.7, 44.1 and 65.2 µW at tt, ss_hot and ff_cold, 5.9 µW per fF at
+ff_cold.
 
 The device list of the unit changed with the trim, and the fixed seeds
 draw each device's mismatch in the order of the extracted netlist, so
@@ -247,7 +249,7 @@ junction capacitance from the kit's tt device constants at zero bias,
 and an activity for each node kind. The nominal bank_ramp run prints the
 estimate and the ratio of the simulated power to it, and the own row
 power_agreement holds that ratio between 0.9 and 1.2 at tt. The CI
-run of commit 1b07c0f gave 531.2 µW against 506.6 µW, a ratio of 0.95.
+run of commit aef0d21 gave 476.0 µW against 450.9 µW, a ratio of 0.95.
 
 6. Unit rows
 ============
@@ -256,9 +258,9 @@ The unit's own rows are measured on the extracted unit alone. The
 table gives the figures of the same runs, and the unit's datasheet,
 "Stochastic flash unit", gives its design and the study behind its
 sizes. The noise bench's short form takes 300 trnoise decisions a
-level. Its standard error is 4.16% of noise_mv at every corner
-(noise_precision, at most 5%), and noise_agreement reads 1.11, 1.05
-and 1.00. trnoise does not repeat from run to run, so the noise figures
+level. Its standard error is 4.15% of noise_mv at every corner
+(noise_precision, at most 5%), and noise_agreement reads 1.09, 1.08
+and 1.03. trnoise does not repeat from run to run, so the noise figures
 move by a few percent between runs. unit_decision runs the cm_range deck at vref 0.9 V alone
 (about 22 s a corner), the same simulation as the sweep's step there.
 
@@ -292,22 +294,22 @@ move by a few percent between runs. unit_decision runs the cm_range deck at vref
      - met
    * - noise (mV)
      - 4
-     - 0.64
-     - 0.67
-     - 0.55
+     - 0.63
+     - 0.69
+     - 0.56
      - met
    * - unit_decision (ns)
      - 3.5
-     - 1.99
-     - 3.34
-     - 1.32
+     - 1.91
+     - 3.22
+     - 1.25
      - met
    * - unit_charge (fC)
      - 90
-     - 88.48
-     - 80.09
-     - 94.17
-     - missed at ff_cold, out of reach
+     - 78.49
+     - 71.21
+     - 83.34
+     - met
    * - cm_low, cm_high (V)
      - 0.9
      - 0.8 to 1.4
@@ -321,9 +323,9 @@ move by a few percent between runs. unit_decision runs the cm_range deck at vref
 The decision_time row holds the whole path from the bank's clk pin to
 the logic's out register in one 10 ns period. The timing bench
 (sugra.sflash.timing_bench) first times the bank on its own, without
-mismatch. Every hit carries 15 fF for the wiring to the logic and the
-routed load of its logic pin (Liberty pin capacitance and extracted
-wire, at most 4.1 fF). A preset cycle at vref - 50 mV sets every SR
+mismatch. Every hit carries its own load in the extracted sfcomp, the
+wire beyond the bank's own hit wiring and the Liberty capacitance of
+its logic pin at the corner (at most 3.64 fF, section 9.2). A preset cycle at vref - 50 mV sets every SR
 latch to 0, and the highest trip point of the 31 units is found by
 bisection to 1 µV. Two decision cycles then sit 1 mV and 0.1 mV above
 it, each after its own preset, and the time from the clk pin crossing
@@ -344,7 +346,7 @@ uncertainty.
 The transient starts from 0 V on every node and clk low for 1 ns, with
 no operating point, because the latches hold either state while clk is
 low and the patched bank of section 8 had none at ff_cold. The table
-gives the figures of the CI run of commit 1b07c0f.
+gives the figures of the run of commit aef0d21.
 
 .. list-table::
    :header-rows: 1
@@ -359,63 +361,67 @@ gives the figures of the CI run of commit 1b07c0f.
      - +0.814 / -0.977
      - +0.788 / -0.892
    * - rising, 1 mV / 0.1 mV (ps)
-     - 1658.4 / 1825.5
-     - 2447.5 / 2751.4
-     - 1248.8 / 1351.2
+     - 1473.7 / 1640.7
+     - 2187.2 / 2491.2
+     - 1109.8 / 1212.2
    * - falling, 1 mV / 0.1 mV (ps)
-     - 1652.9 / 1818.5
-     - 2468.5 / 2770.7
-     - 1241.1 / 1341.9
+     - 1556.8 / 1722.3
+     - 2317.2 / 2619.3
+     - 1172.6 / 1273.5
    * - tau, rising / falling (ps)
-     - 72.6 / 71.9
+     - 72.5 / 71.9
      - 132.0 / 131.2
      - 44.5 / 43.8
    * - bound, rising / falling (ns)
-     - 2.661 / 2.647
-     - 4.271 / 4.282
-     - 1.863 / 1.846
+     - 2.476 / 2.550
+     - 4.011 / 4.130
+     - 1.724 / 1.778
    * - clock buffer (ps)
      - 495
      - 636
      - 431
    * - logic, hit pin to out register (ns)
-     - 2.297
-     - 4.370
-     - 1.452
+     - 2.354
+     - 4.341
+     - 1.481
    * - setup slack (ns)
-     - 4.758
-     - 0.964
-     - 6.437
+     - 4.795
+     - 0.985
+     - 6.484
    * - total_ns
-     - 5.242
-     - 9.036
-     - 3.563
+     - 5.205
+     - 9.015
+     - 3.517
 
 The latest hits are those of the two end units, unit 0 rising and
 unit 30 falling, whose trip points lie about 0.9 mV from the row's
-middle in opposite senses. Before the trim the falling decision was the
-slower at every corner, by about 0.1 to 0.2 ns. The output inverter's
-pfet is now 0.42 um against 1.0 um, so the rising hit is slower, and
-the two directions lie within 17 ps of each other, the rising one the
-slower at tt and ff_cold.
+middle in opposite senses. With 15 fF on every hit the rising hit of
+the 0.42 um output pfet was the slower at tt and ff_cold. With the
+joined block's loads of under 4 fF the falling decision is the slower
+at every corner, by 54 to 119 ps.
 
-At ss_hot the decision takes 4.282 ns against the 4.0 ns that the
+At ss_hot the decision takes 4.130 ns against the 4.0 ns that the
 plan gives the clock buffer and the unit together. The buffer takes
-0.64 ns against its 0.5 ns, and the end unit takes about 3.65 ns
-against its 3.5 ns. The logic's SDC holds hit at 4.3 ns, the decision
-rounded up to the next 0.1 ns, and the 10 ns row is met with 0.96 ns
-of slack. ``make logic`` routes the block with that delay.
+0.64 ns against its 0.5 ns, and the end unit about 3.49 ns against its
+3.5 ns. The logic's SDC holds hit at 4.2 ns, the decision rounded up to
+the next 0.1 ns, and the 10 ns row is met with 0.98 ns of slack.
+``make logic`` routes the block with that delay.
 
-The own row hit_margin holds the logic's SDC delay on hit (4.3 ns) no
+The own row hit_margin holds the logic's SDC delay on hit (4.2 ns) no
 earlier than the decision at every corner, so the logic stays signed
-off with a hit as late as the bank's. It reads 1.639, 0.018 and
-2.437 ns at tt, ss_hot and ff_cold. Two approximations remain in
+off with a hit as late as the bank's. It reads 1.650, 0.070 and
+2.422 ns at tt, ss_hot and ff_cold. Two approximations remain in
 total_ns. OpenSTA drives hit through buf_2 with a slew of about 46 ps,
-while the unit's hit moves in about 240 ps into 20 fF at ss_hot, which
-makes total_ns read about 0.07 ns low there. The hit delay also counts
+while the unit's own hit edge is slower. Into 20 fF it took about
+240 ps at ss_hot, which made total_ns read about 0.07 ns low there. The
+edge into the joined loads was not measured. The hit delay also counts
 from the mean clock arrival at the logic's registers, so total_ns holds
-the logic's own clock latency of about 0.5 ns at ss_hot as well, which
-makes it read high until the bank and the logic share one clock net.
+the strip's own clock latency of about 0.8 ns at ss_hot (its clock
+enters at the left end) as well, which makes it read high. In sfcomp
+the bank and the strip share one clk pin, and the met4 wire between the
+bank's clock pin and the strip's (about 208 um, 32 ohm, with 47 fF on
+the whole clk net) adds about 1 ps by an Elmore estimate, which the
+bench leaves out.
 
 The bank's decision is compared at tt with the unit's own from the
 cm_range bench (2030.5 ps falling, 1865.6 ps rising, tau 71.8 ps and
@@ -451,8 +457,8 @@ release catches run under ``make release``.
    * - half_tail, half_tail_bank
      - one of the two tail fingers removed in sizes.toml and the unit
        schematic
-     - unit_decision, 3.62 ns at ss_hot
-     - hit_margin, -0.26 ns at ss_hot
+     - unit_decision, 3.51 ns at ss_hot
+     - hit_margin, -0.21 ns at ss_hot
    * - bank_ring_ptap_cut
      - the bank's p+ ring without its right side
      - make check-layout
@@ -462,15 +468,17 @@ release catches run under ``make release``.
      - make check-layout
      - the same
 
-The CI figures are those of the fault runs in the CI run of commit
-1b07c0f. The half_tail fault slows the integration phase of every unit.
-The specification's timing row, decision_time, does not fail under it,
-and no part of the design is slowed to catch it. The table gives the
+The CI figures are those of the fault runs of ``signoff run
+signoff/sflash.toml`` on commit aef0d21, with 4 fF on every hit. The
+half_tail fault slows the integration phase of every unit. The
+specification's timing row, decision_time, does not fail under it, and
+no part of the design is slowed to catch it. The table gives the
 figures of the patched unit and bank against the product. The unit
-figures are those of the CI run, and the bank figures those of
-``signoff sim signoff/sflash.toml timing`` on a copy of the tree of
-commit 1b07c0f with the patch applied, because ``make release`` has not
-been run.
+figures are those of the same run. The bank figures at ss_hot are those
+of ``signoff sim signoff/sflash.toml timing --corner ss_hot`` on a copy
+of that tree with the patch applied, because ``make release`` has not
+been run, and those at tt and ff_cold come from the same command on
+commit 1b07c0f, with 15 fF on every hit.
 
 .. list-table::
    :header-rows: 1
@@ -481,30 +489,34 @@ been run.
      - ss_hot
      - ff_cold
    * - unit_decision (ns, at most 3.5)
-     - 1.99 / 2.19
-     - 3.34 / 3.62
-     - 1.32 / 1.47
+     - 1.91 / 2.11
+     - 3.22 / 3.51
+     - 1.25 / 1.40
    * - bank decision (ns)
-     - 2.661 / 2.858
-     - 4.282 / 4.560
-     - 1.863 / 2.008
+     - 2.661 / 2.858 (15 fF)
+     - 4.130 / 4.407
+     - 1.863 / 2.008 (15 fF)
    * - hit_margin (ns, at least 0)
-     - 1.639 / 1.442
-     - 0.018 / -0.260
-     - 2.437 / 2.293
+     - 1.639 / 1.442 (15 fF)
+     - 0.070 / -0.207
+     - 2.437 / 2.293 (15 fF)
    * - decision_time, total_ns (ns, at most 10)
-     - 5.242 / 5.439
-     - 9.036 / 9.314
-     - 3.563 / 3.707
+     - 5.242 / 5.439 (15 fF)
+     - 9.015 / 9.293
+     - 3.563 / 3.707 (15 fF)
 
 In CI the fault is caught on unit_decision at ss_hot, which holds the
-unit to its 3.5 ns share. The catch takes about 55 s on one core
-(patch and build, then the unit at three corners at vref 0.9 V alone).
-At release half_tail_bank fails hit_margin at ss_hot, because the bank's
-decision moves 0.28 ns past the SDC's 4.3 ns. decision_time reads
-9.31 ns at ss_hot with the fault, under its 10 ns, so the fault is a
-miss of the specification's own timing row, and that row catches no
-fault of the tail.
+unit to its 3.5 ns share. With 15 fF on hit the patched unit read
+3.62 ns there, and with the joined block's 4 fF it reads 3.507 ns, so
+the catch now stands only 7 ps past the limit. A change that speeds the
+unit by more than that would lose the CI catch, and the release catch
+on hit_margin would then be the only one. The catch takes about 55 s on
+one core (patch and build, then the unit at three corners at vref
+0.9 V alone). At release half_tail_bank fails hit_margin at ss_hot,
+because the bank's decision moves 0.21 ns past the SDC's 4.2 ns.
+decision_time reads 9.29 ns at ss_hot with the fault, under its 10 ns,
+so the fault is a miss of the specification's own timing row, and that
+row catches no fault of the tail.
 
 At ff_cold the patched bank had no operating point under signoff's
 ngspice settings. The patch leaves no floating node: every net of the
@@ -530,3 +542,214 @@ those of the sign-off samples. Under latch_stub mean_offset_mv read
 holds the shifted units. Under wide_input_pair sigma_mv read 7.66 mV to
 10.92 mV, 9.40 mV on average, so for that unit the release catch on
 offset_sigma at tt was expected with a margin of about 0.6 mV.
+
+9. Digitally-controlled comparator
+==================================
+
+sfcomp is the digitally-controlled comparator of Section 3.2 of "A
+Delta-Sigma ADC with Stochastic Quantization" as release 0.1 delivers
+it: the bank and the routed ones count and compare (sflash_logic) in
+one layout. The logic is a strip as wide as the bank and ten rows tall,
+placed 2.0 um above the bank's upper edge. Each hit pin of the strip
+lies on its lower edge on the met2 track nearest the bank's met3 hit
+pin of the same unit, so each hit is a met2 drop of 2.4 um with one
+jog of at most 0.22 um and a via2 onto the bank's pin. One clk pin
+below the bank feeds the bank's clock buffer and runs on met4 round
+the bank's left side to the strip's clk pin. The strip's VSS straps
+drop on met4 to the bank's p+ ring, so the two blocks share one vss,
+while the bank and the logic keep their own supplies (vdd_bank and
+vdd_logic). sfcomp measures 343.1 um by 62.5 um (21,448 um2) and is
+clean in DRC, LVS with sizes and extraction in ``signoff run
+signoff/sflash.toml``. Its schematic (xschem/sfcomp.sch) holds the bank
+and the logic, whose subcircuit is written from the routed database
+with its supply pins by sugra.sflash.logic_netlist.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - in
+     - 100 MHz clock
+   * - vin, vref
+     - in
+     - common input and reference
+   * - nth[4:0]
+     - in
+     - threshold n_th, static while the bank runs
+   * - count[4:0]
+     - out
+     - n_H, registered
+   * - out
+     - out
+     - n_H at least n_th, registered
+   * - vdd_bank, vdd_logic, vss
+     - supply
+     - 1.8 V nominal
+
+9.1 Floorplan
+-------------
+
+Every fF on a hit costs the bank 6.0 µW at ff_cold, because each hit
+toggles with its unit. The strip was chosen over a square block above
+the bank's centre, which needs hit wires of 74 um on average. Both
+were routed by ORFS from the same RTL and SDC and timed by OpenSTA at
+ss_100C_1v60 with the kit's maximum extraction rules. The square's hit
+load adds to its routed net a wire from the bank's pin to its own,
+estimated from the Manhattan length at 0.215 fF/um (met3 in the sky130hd
+platform's layer table). The strip's loads are those of the extracted
+sfcomp, drop included. The bank's power follows from 585.0 µW at 15 fF
+and 6.0 µW per fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Strip, 10 rows
+     - Strip, 7 rows
+     - Square
+   * - die (µm)
+     - 340.2 x 32.64
+     - 340.2 x 24.48
+     - 63.7 x 63.7
+   * - hit to out register at ss (ns)
+     - 4.417
+     - 4.718
+     - 4.349
+   * - setup slack at ss (ns)
+     - 0.719
+     - 0.413
+     - 0.946
+   * - largest hit load (fF)
+     - 3.56
+     - 2.72
+     - 49.2
+   * - mean hit load (fF)
+     - 3.29
+     - 2.33
+     - 18.9
+   * - bank power at ff_cold, largest load (µW)
+     - 516.4
+     - 511.3
+     - 790.0
+
+The strip of seven rows and the square were routed with hit at 4.3 ns,
+the strip of ten rows first with 4.3 ns and then, as built, with
+4.2 ns. The seven-row figures hold the routed net inside the logic
+only, without the drop of about 0.5 fF. Six, eight and nine rows gave
+4.870, 4.671 and 4.519 ns, so ten rows is the first strip inside the
+4.5 ns that the logic's budget allows. ORFS first placed the buffer of
+hit[30] 100 to 250 um from its pin, and every hit buffer is now set
+under its pin after global placement and held there.
+
+9.2 Hit load
+------------
+
+``make hit-load`` reads the extracted sfcomp (sugra.analysis.hitload).
+A hit's load is its joined net less the bank's own hit wiring, which
+the bank's extraction already holds, plus the tt Liberty capacitance of
+the logic pin on it (buf_2, 1.727 fF). On commit aef0d21 the largest
+load is 3.564 fF on hit[8] (1.837 fF of wire) and the mean 3.293 fF,
+so every unit and bank bench now loads hit with 4 fF, the largest
+rounded up (signoff/hit_load.spice), in place of the 15 fF that stood
+for the wiring before the block was joined. The timing bench loads each
+hit with its own joined load instead, and the test
+test_configured_load_is_the_joined_block_largest holds the configured
+value to the extraction on every CI run.
+
+9.3 Whole-block bench
+---------------------
+
+The bench sfcomp (sugra.sflash.sfcomp_bench) runs the extracted bank at
+transistor level with the routed logic under Icarus through ngspice's
+d_cosim. Each hit carries its wire from the joined extraction and the
+Liberty capacitance of its logic pin, and the logic reads the hits
+through threshold bridges at vdd/2. The logic runs as three copies of
+the routed netlist on the same hits, at n_th = 8, 16 and 24, because one
+ngspice process takes one Icarus program. The kit's cell models run
+without delays, as in the logic's own testbenches.
+
+Without mismatch, at each corner, vin alternates 50 mV about vref so
+that every hit toggles in every cycle, and the bench counts the cycles
+whose count differs from the number of hits at 1 after the capture edge
+and those whose out differs from count against n_th. The bank's power
+at vdd_bank over four toggling cycles is compared with bank_ramp's own
+power run with the same load on every hit, and OpenSTA gives the
+logic's power with the activity that the co-simulation dumps. On a
+Monte Carlo sample at tt, vin ramps through the trip points on
+bank_ramp's short grid. count is then checked in every cycle, the fit
+of Eq. 5 to n_H read from count is compared with the sigma of the
+units read one by one, and the input at which out turns to 1 is
+compared with Eq. 7 for the fitted sigma and centre, in steps of the
+input over which Eq. 5 rises by one count (about 1.2 mV at n_th = 16).
+The plan asks for one sample, and signoff takes two at least, so seeds
+1 and 2 run.
+
+The table gives the rows of the run of commit aef0d21 and the logic's
+power from ``signoff sim signoff/sflash.toml sfcomp`` on the same tree
+with the dumped activity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sfcomp_count (cycles)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sfcomp_out (cycles)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sfcomp_power (µW)
+     - 600
+     - 449.3
+     - 364.2
+     - 514.6
+   * - bank_ramp at the same loads (µW)
+     -
+     - 450.6
+     - 366.7
+     - 523.1
+   * - sfcomp_power_agreement
+     - 0.95 to 1.05
+     - 0.997
+     - 0.993
+     - 0.984
+   * - logic power, OpenSTA (µW)
+     -
+     - 495.5
+     - 399.3
+     - 588.0
+
+On the samples at tt, seeds 1 and 2, count and out were right in every
+cycle (sfcomp_count_sample and sfcomp_out_sample), the fit of Eq. 5
+read 0.9994 and 0.9997 of the units' own sigma (sfcomp_fit, 0.98 to
+1.02), and out turned -1.94 and +0.30 steps from Eq. 7 at n_th = 8,
++3.77 and -1.18 at 16, and +1.74 and -2.26 at 24 (limits ±10 steps).
+A model of 2,000 banks drawn from the unit's sigma put the spread of
+those errors at 2.0 to 2.5 steps and the worst at 8.5, because a
+threshold can fall only on one of the bank's 31 trip points. Note that
+the runs without mismatch pass counts of 0 and 31 only, so counts in
+between are checked on the samples alone.
+
+A nominal run takes about 250 s on one core, 40 s of it the
+co-simulation of six cycles at 50 ps, about 190 s bank_ramp's power run
+and the rest OpenSTA. A sample of 27 cycles at 100 ps takes about
+107 s. The whole bench costs about 970 core-seconds in CI, against the
+10 minutes that the plan's section 14 gives sfcomp. The co-simulation
+itself adds nothing measurable to a run of the bank alone and 7 MB of
+memory.

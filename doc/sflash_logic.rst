@@ -101,15 +101,28 @@ bit 5, and the count tree ends in one row.
 =================
 
 ``make logic`` synthesises the RTL with Yosys and ABC's speed script
-and places and routes it with ORFS (flow/sflash_logic) in a core sized
-for 40% utilisation by the synthesised cells. Every compressor is
+and places and routes it with ORFS (flow/sflash_logic) as a strip as
+wide as the bank, 340.2 um by 32.64 um with ten rows, which lies along
+the bank's upper edge in the joined block sfcomp ("Stochastic flash
+bank", section 9). The hit[k] pins are on met2 on the strip's lower
+edge, each on the met2 track nearest the bank's hit[k] at
+15.35 + 10.1 k um from the strip's left edge and at most 0.22 um from
+it. clk enters on met3 at the left edge, 4.42 um above the lower edge,
+and nth[4:0], count[4:0] and out are on met2 on the upper edge. The
+supply grid is met1 rails under met4 straps, which carry the VDD and
+VSS pins, because the kit's met5 straps at 27.2 um pitch do not fit a
+core of ten rows. Every compressor is
 mapped alone and kept whole in synthesis, so the trees keep the depth
 that the RTL gives them. The kit's full-adder and maj3 cells are not
 used, because before placement they made the compare 2.9 ns and 2.0 ns
 slower at ss_100C_1v60.
 
 Every port is buffered with sky130_fd_sc_hd__buf_2, and the buffers
-are held at that size, so each hit pin loads its unit alike. Timing is
+are held at that size, so each hit pin loads its unit alike. After
+global placement each hit buffer is set on the free site nearest to
+the point under its pin in the lowest row and held there, because
+placement otherwise pulled the buffer of hit[30] 100 to 250 um towards
+its fanout. Timing is
 repaired at the slow and the fast corner after the clock tree is built
 and again after global routing, towards 2 ns of setup slack at ss with
 the hit delay of the SDC. The results are written to
@@ -125,14 +138,20 @@ The size of the block is given below.
      - Value
    * - cells after synthesis
      - 240
-   * - cells placed (no taps or fill)
-     - 312
    * - die
-     - 63.7 um x 63.7 um
+     - 340.2 um x 32.64 um
    * - cell area
-     - 2316 um2
+     - 2472 um2
+   * - wire length
+     - 5237 um
    * - power, testbench workload at tt
-     - 0.43 mW
+     - 0.51 mW
+
+A square of 63.7 um, the block as it stood before the strip, was routed
+beside the strip in the floorplan study of the joined block. Its logic
+was faster (4.349 ns from hit to the out register at ss_100C_1v60), but
+its hit wires to the bank would have loaded the units with up to
+49.2 fF.
 
 4. Timing
 =========
@@ -140,22 +159,23 @@ The size of the block is given below.
 The constraints are in flow/sflash_logic/sflash_logic.sdc. clk has a
 10 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty.
 Every input is driven by buf_2 and every output loads 10 fF. hit
-arrives 4.3 ns after the mean clock arrival at the registers, with
-0.1 ns as its earliest arrival. The 4.3 ns is the bank's decision time
-at ss_hot from the timing bench (4.282 ns, "Stochastic flash bank",
-section 7), rounded up to the next 0.1 ns, and lies above the 4.0 ns that the block's
-limits require at least. The Tcl variable hit_input_delay holds it, so
+arrives 4.2 ns after the mean clock arrival at the registers, with
+0.1 ns as its earliest arrival. The 4.2 ns is the bank's decision time
+at ss_hot with the hit loads of the joined block (4.130 ns in the
+timing bench, "Stochastic flash bank", section 7), rounded up to the
+next 0.1 ns, and lies above the 4.0 ns that the block's limits require
+at least. The Tcl variable hit_input_delay holds it, so
 that the timing bench can time each corner with its own decision. The
 outputs have 2.0 ns to the next stage. Cell and net delays are derated
 by 5% early and late. The paths from nth are bounded by one period and
 have no hold check, because nth is static.
 
-The table gives the figures of ``signoff run signoff/sflash_logic.toml``
-after ``make logic`` in the CI run of commit 1b07c0f, with parasitics extracted by
-signoff. The arrival is the time at the D pin of the out register from
-the clock edge, and the logic delay is that arrival less the time at
-the hit pin, which holds the 4.3 ns input delay and the clock latency
-that it counts from. The logic delay holds the port buffer, both
+The table gives the figures of ``signoff run signoff/sflash_logic.toml
+--record`` after ``make logic`` on commit aef0d21, with parasitics
+extracted by signoff. The arrival is the time at the D pin of the out
+register from the clock edge, and the logic delay is that arrival less
+the time at the hit pin, which holds the 4.2 ns input delay and the
+clock latency that it counts from. The logic delay holds the port buffer, both
 trees' wiring and the 5% derate, and stays inside the 4.5 ns that the
 budget at ss gives the count and compare, so count is registered beside
 out.
@@ -169,21 +189,21 @@ out.
      - tt_025C_1v80
      - ff_n40C_1v95
    * - setup slack, worst (out)
-     - 0.945
-     - 3.119
-     - 4.000
+     - 0.915
+     - 3.145
+     - 4.062
    * - arrival at out register
-     - 9.182
-     - 6.877
-     - 5.939
+     - 9.346
+     - 7.000
+     - 5.978
    * - logic delay, hit pin to out register
-     - 4.370
-     - 2.297
-     - 1.452
+     - 4.341
+     - 2.354
+     - 1.481
    * - hold slack, worst
-     - 0.718
-     - 0.337
-     - 0.194
+     - 0.725
+     - 0.341
+     - 0.197
 
 5. Verification
 ===============
@@ -224,8 +244,8 @@ on extracted cells, so each stage of the plain netlist runs 5 to 23%
 faster than OpenSTA gives. The path is therefore simulated on the cells
 as Magic extracts them from the kit's layouts, and the plain netlist is
 run beside it. The table gives the figures of
-``python -m sugra.analysis.logic_path --corner tt`` on the routed block
-of commit 1b07c0f. The test test_routed_path_agrees_with_opensta_at_tt
+``python -m sugra.analysis.logic_path --corner tt`` on the routed strip
+of commit aef0d21. The test test_routed_path_agrees_with_opensta_at_tt
 runs the same bench on every CI run.
 
 .. list-table::
@@ -237,18 +257,19 @@ runs the same bench on every CI run.
      - OpenSTA (ps)
      - Ratio
    * - extracted from the kit's layouts
-     - 1767.0
-     - 1665.2
-     - 1.061
+     - 1763.1
+     - 1637.5
+     - 1.077
    * - the kit's SPICE netlist
-     - 1410.9
-     - 1641.5
-     - 0.860
+     - 1375.6
+     - 1868.5
+     - 0.736
 
-The path on the extracted cells runs from hit[10] through its port
+The path on the extracted cells runs from hit[13] through its port
 buffer and twelve stages to the D pin of out. The kit's netlist sets
-its last edge from hit[9], on a path that OpenSTA gives 1641.5 ps.
-Neither is OpenSTA's worst path (2127.8 ps), whose side inputs this
-event never sets. The kit's netlist reads 0.86 on this block, 0.01
-inside the band, against 0.83 on the block routed with hit at 4.4 ns,
-so the test on it passes today and is no longer a listed miss.
+its last edge from hit[19], on a path that OpenSTA gives 1868.5 ps
+through two buffers that repair placed on the strip's longer wires.
+Neither is OpenSTA's worst path (2192.8 ps), whose side inputs this
+event never sets. The kit's netlist read 0.83 on the square of commit
+d536be5, 0.86 on the square routed with hit at 4.3 ns and reads 0.74
+on the strip, so its test is again a listed miss (strict xfail).

@@ -665,3 +665,18 @@ def test_logic_power_is_the_report_total():
 def test_missing_doubled_or_garbled_power_total_fails(text, words):
     with pytest.raises(bench.BenchError, match=words):
         bench.power_total(text)
+
+
+def test_wrapper_dumps_the_first_copy_alone():
+    text = bench.wrapper(dump=True)
+    assert '$dumpfile("logic.vcd")' in text
+    assert "$dumpvars(0, copy_a)" in text
+    assert "$dump" not in bench.wrapper()
+
+
+def test_logic_power_needs_the_activity_dump(tmp_path):
+    with pytest.raises(bench.BenchError, match="wrote no logic.vcd"):
+        bench.logic_power(tmp_path, "tt")
+    (tmp_path / "logic.vcd").write_text("")
+    with pytest.raises(bench.BenchError, match="wrote no logic.vcd"):
+        bench.logic_power(tmp_path, "tt")

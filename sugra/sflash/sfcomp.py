@@ -50,18 +50,6 @@ def labels(layout, cell):
     return found
 
 
-def shape_under(layout, cell, layer, x, y):
-    """Box in um of the metal under a label."""
-    index = layout.find_layer(*layer)
-    point = db.Point(dbu(x), dbu(y))
-    region = db.Region(cell.begin_shapes_rec(index)).merged()
-    for polygon in region.each():
-        if polygon.inside(point) or polygon.bbox().contains(point):
-            box = polygon.bbox()
-            return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-    raise JoinError(f"no {layer} shape under the label at ({x:.3f}, {y:.3f})")
-
-
 def drawn(layout, cell, pin):
     """A point on the drawn metal of a pin.
 

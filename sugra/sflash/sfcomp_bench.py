@@ -39,6 +39,7 @@ CAPTURE      = 5.025e-9  # middle of the first capture edge less one period, s
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 TOTAL = re.compile(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s", re.MULTILINE)
 POWER = ROOT / "benches" / "sfcomp_power.tcl"
+VCD   = "logic.vcd"
 
 # A co-simulation that cannot start leaves d_cosim with no ports and
 # says so only in these lines, after which the run goes on without
@@ -111,12 +112,16 @@ def joined_wires(pdk):
 
 
 def logic_power(folder, corner):
-    """The logic's power from OpenSTA with every hit toggling, uW."""
+    """The logic's power from OpenSTA with the run's own activity, uW."""
     try:
         liberty, rules = timing_bench.kit_files(corner)
     except timing_bench.BenchError as error:
         raise BenchError(str(error)) from None
-    env = dict(os.environ, TIMING_LIBERTY=str(liberty), TIMING_RULES=str(rules))
+    vcd = folder / VCD
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise BenchError(f"the co-simulation wrote no {VCD}")
+    env = dict(os.environ, TIMING_LIBERTY=str(liberty), TIMING_RULES=str(rules),
+               TIMING_VCD=str(vcd), TIMING_SCOPE=f"sfcomp_logic/copy_{next(iter(THRESHOLDS))}")
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
                              str(POWER)], cwd=ROOT, env=env, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
@@ -162,27 +167,31 @@ def pins(verilog, liberty):
 # three copies of the routed netlist on the same hits. The bridges
 # draw nothing, so the bank sees one pin load on each hit.
 
-def wrapper():
+def wrapper(dump=False):
+    """Three copies of the logic; with dump, the first writes its activity to VCD."""
     ports = ",\n".join([f"    output wire [4:0]  count_{name},\n    output wire        out_{name}"
                         for name in THRESHOLDS])
     copies = "\n".join(f"    sflash_logic copy_{name} (.clk(clk), .hit(hit), .nth(5'd{nth}), "
                        f".count(count_{name}), .out(out_{name}));"
                        for name, nth in THRESHOLDS.items())
+    first = next(iter(THRESHOLDS))
+    activity = (f"    initial begin\n        $dumpfile(\"{VCD}\");\n"
+                f"        $dumpvars(0, copy_{first});\n    end\n") if dump else ""
     return ("`timescale 1ns / 1ps\n\n"
             "module sfcomp_logic (\n"
             "    input  wire        clk,\n"
             "    input  wire [30:0] hit,\n"
-            f"{ports}\n);\n{copies}\nendmodule\n")
+            f"{ports}\n);\n{copies}\n{activity}endmodule\n")
 
 
-def compile_logic(folder, pdk):
+def compile_logic(folder, pdk, dump=False):
     """The routed logic under the kit's models, as a vvp program in folder."""
     sources = [pdk / path for path in MODELS] + [ROUTED]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}; run make logic for the routed netlist")
     top = folder / "sfcomp_logic.v"
-    top.write_text(wrapper())
+    top.write_text(wrapper(dump))
 
     # The co-simulation steps in the design's finest precision, 1 ps
     # from the kit's models. final.v has no timescale of its own.
@@ -269,7 +278,7 @@ def run(folder, includes, vdd, pdk, wire_ff, nominal=True, tstep=None, corner="t
     pin = pins(ROUTED.read_text(), (pdk / LIBERTY).read_text())
 
     start = time.monotonic()
-    program = compile_logic(folder, pdk)
+    program = compile_logic(folder, pdk, dump=nominal)
     compiled = time.monotonic() - start
     simulated = spice(folder, deck(cycles, includes, tstep, wire, pin, program))
 
