@@ -753,3 +753,52 @@ and the rest OpenSTA. A sample of 27 cycles at 100 ps takes about
 10 minutes that the plan's section 14 gives sfcomp. The co-simulation
 itself adds nothing measurable to a run of the bank alone and 7 MB of
 memory.
+
+10. Kickback
+============
+
+The kickback bench (benches/kickback.sp, post script
+sugra.analysis.kickback) runs two copies of the extracted bank at vin
+equal to vref, with every hit at 4 fF. One takes vin from 0.9 V through
+1 kOhm, the other from a floating 0.65 pF, the column load of release
+0.2, charged to 0.9 V. After one cycle to settle, the largest departure
+of vin from the source over ten cycles is kickback_mv, the figure of the
+stretch row, and the floating input's largest departure from its level
+before the window and its drift over the ten cycles are printed beside
+it. The floating input settles by about 10 mV in the first cycle, once,
+and then drifts by under 0.08 mV over the ten cycles. The table gives
+the figures of ``signoff sim signoff/sflash.toml kickback`` on the tree
+of commit 5492f1b with the bench added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kickback_mv, through 1 kOhm (stretch, at most 10)
+     - 142.5
+     - 99.3
+     - 179.0
+   * - floating 0.65 pF, peak (mV)
+     - 63.0
+     - 59.9
+     - 65.5
+   * - floating 0.65 pF, drift over ten cycles (mV)
+     - 0.04
+     - 0.07
+     - 0.02
+
+The stretch row is missed by more than ten times at every corner. The
+largest kick follows the falling clk edge by 0.4 to 1.1 ns, when the
+precharge devices pull the input pair's drains back to vdd and the
+pair's gate-drain overlap carries that step onto vin; the rising edge
+kicks the other way by about 74 mV at tt. A rough estimate of 31 pairs
+of 2.5 um at about 0.3 fF/um of overlap, swinging 1.8 V, puts some
+42 fC on vin at each falling edge, 56 mV on the 0.65 pF and the bank's
+own input, against the 63 mV simulated. Through 1 kOhm the same charge
+lands first on the bank's input alone. The figures bear on release 0.2,
+whose column feeds seven banks (section 15.3 of the plan), and are left
+as the stretch row's record; no design change was made for them.
