@@ -767,8 +767,10 @@ stretch row, and the floating input's largest departure from its level
 before the window and its drift over the ten cycles are printed beside
 it. The floating input settles by about 10 mV in the first cycle, once,
 and then drifts by under 0.08 mV over the ten cycles. The table gives
-the figures of ``signoff sim signoff/sflash.toml kickback`` on the tree
-of commit 5492f1b with the bench added.
+the figures of ``signoff sim signoff/sflash.toml kickback`` with the
+deck and post script of commit 58a100d, whose post script read the
+traces again after its window was corrected to hold the floating level
+of the window's start.
 
 .. list-table::
    :header-rows: 1
