@@ -141,17 +141,22 @@ class Scope:
 # Devices
 # ------------------------------------------------------------------
 
-def card(models, kind):
-    """Lines, parameters and the one transistor line of a device's subcircuit."""
-    name = f"sky130_fd_pr__{kind}"
+def subcircuit(models, name):
+    """Lines of a device's subcircuit and the parameters in force inside it."""
     if name not in models.subckts:
         raise MismatchError(f"the models hold no {name}")
     lines = models.subckts[name]
-
     params = dict(models.params)
     for line in lines:
         if line.lower().startswith((".subckt", ".param")):
             params.update(assignments(line))
+    return lines, params
+
+
+def card(models, kind):
+    """Lines, parameters and the one transistor line of a device's subcircuit."""
+    name = f"sky130_fd_pr__{kind}"
+    lines, params = subcircuit(models, name)
     transistors = [line for line in lines if line[0].lower() == "m"]
     if len(transistors) != 1:
         raise MismatchError(f"{name} holds {len(transistors)} transistors, not one")

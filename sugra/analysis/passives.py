@@ -7,7 +7,8 @@ import math
 import os
 from pathlib import Path
 
-from sugra.analysis.mismatch import LIBRARY, Library, MismatchError, Scope, assignments
+from sugra.analysis.mismatch import (LIBRARY, Library, MismatchError, Scope, assignments,
+                                    subcircuit)
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR  = "sky130_fd_pr__res_high_po"
@@ -32,14 +33,7 @@ def device(name, process, kit, pdk_root, **instance):
     """Parameters and element lines of a device's subcircuit for one instance."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     models = section(root / kit / LIBRARY, process)
-    if name not in models.subckts:
-        raise MismatchError(f"the models hold no {name}")
-    lines = models.subckts[name]
-
-    params = dict(models.params)
-    for line in lines:
-        if line.lower().startswith((".subckt", ".param")):
-            params.update(assignments(line))
+    lines, params = subcircuit(models, name)
     params.update({key: repr(float(value)) for key, value in instance.items()})
     params["mult"] = "1.0"
 

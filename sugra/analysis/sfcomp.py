@@ -62,20 +62,16 @@ class Record:
 
 def number(text, line, column):
     try:
-        value = float(text)
-    except ValueError:
-        raise SfcompError(f"line {line}: {column} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SfcompError(f"line {line}: {column} is {text}, not a finite value")
-    return value
+        return ramp.number(text, line, column)
+    except ramp.RampError as error:
+        raise SfcompError(str(error)) from None
 
 
 def level(text, line, column, vdd):
-    value = number(text, line, column)
-    if not -RAIL <= value <= vdd + RAIL:
-        raise SfcompError(f"line {line}: {column} {text} V lies outside the supply, 0 to "
-                          f"{vdd} V within {RAIL * 1e3:.0f} mV")
-    return value
+    try:
+        return ramp.level(text, line, column, vdd)
+    except ramp.RampError as error:
+        raise SfcompError(str(error)) from None
 
 
 def logic(value, vdd):

@@ -52,13 +52,6 @@ class BenchError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 # ------------------------------------------------------------------
 # Input plan
 # ------------------------------------------------------------------
@@ -320,15 +313,16 @@ def main(argv=None):
     parser.add_argument("--tstep", type=float, help="transient step, s")
     args = parser.parse_args(argv)
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        includes = [f".include {environment('SIGNOFF_HEADER')}",
-                    f".include {environment('SIGNOFF_NETLIST')}"]
-        pdk = Path(environment("PDK_ROOT"))
+        folder = Path(ramp_bench.environment("SIGNOFF_DIR"))
+        includes = [f".include {ramp_bench.environment('SIGNOFF_HEADER')}",
+                    f".include {ramp_bench.environment('SIGNOFF_NETLIST')}"]
+        pdk = Path(ramp_bench.environment("PDK_ROOT"))
         # signoff leaves the seed empty on the runs without mismatch
         nominal = not os.environ.get("SIGNOFF_SEED")
         wire = args.wire or joined_wires(pdk)
-        values, notes = run(folder, includes, float(environment("SIGNOFF_VDD")), pdk,
-                            wire, nominal, args.tstep, environment("SIGNOFF_CORNER"))
+        vdd = float(ramp_bench.environment("SIGNOFF_VDD"))
+        corner = ramp_bench.environment("SIGNOFF_CORNER")
+        values, notes = run(folder, includes, vdd, pdk, wire, nominal, args.tstep, corner)
     except (BenchError, ramp_bench.BenchError, sfcomp.SfcompError, ramp.RampError) as error:
         sys.exit(f"sfcomp: {error}")
     print(ramp.report(values, notes))
