@@ -947,8 +947,9 @@ its transient from 0 V on every node (uic), with clk low for the first
 7.1 Repairs in this change
 --------------------------
 
-The trim of the output stage and the repairs of finding 23 brought up
-the cases below. Each has its fix and the test or run that covers it.
+The trim of the output stage, the repairs of finding 23 and later use
+of the bank brought up the cases below. Each has its fix and the test
+or run that covers it, where one does.
 
 .. list-table::
    :header-rows: 1
@@ -1004,6 +1005,11 @@ the cases below. Each has its fix and the test or run that covers it.
        so a further move of their files could land a hunk elsewhere.
      - Every patch is cut again against the tree.
      - test_patch_applies_without_offset_or_fuzz
+   * - 33
+     - Through 1 kOhm on vin and vref, mean_offset fails at every
+       corner: the clock trunk couples more into vref than into vin.
+     - The datasheet asks for at most 50 ohm on each.
+     - no project run
 
 8. Runs
 =======

@@ -34,10 +34,10 @@ The ports of the bank are listed below.
      - 100 MHz clock, the units evaluate while it is high
    * - vin
      - in
-     - common input
+     - common input, driven from a source of at most 50 ohm (section 10)
    * - vref
      - in
-     - common reference, 0.9 V
+     - common reference, 0.9 V, driven from a source of at most 50 ohm
    * - hit[30:0]
      - out
      - unit decisions, held while clk is low
@@ -160,7 +160,8 @@ nominal bank has not been bisected.
 
 The table gives the figures of the extracted bank from
 ``signoff run signoff/sflash.toml`` on commit aef0d21, with every hit at
-4 fF. The rows with samples hold the mean over 30 banks at each corner.
+4 fF and with vin and vref driven from ideal sources. The rows with
+samples hold the mean over 30 banks at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -576,9 +577,12 @@ The ports are listed below.
    * - clk
      - in
      - 100 MHz clock
-   * - vin, vref
+   * - vin
      - in
-     - common input and reference
+     - common input, driven from a source of at most 50 ohm (section 10)
+   * - vref
+     - in
+     - common reference, 0.9 V, driven from a source of at most 50 ohm
    * - nth[4:0]
      - in
      - threshold n_th, static while the bank runs
@@ -801,6 +805,11 @@ kicks the other way by about 74 mV at tt. A rough estimate of 31 pairs
 of 2.5 um at about 0.3 fF/um of overlap, swinging 1.8 V, puts some
 42 fC on vin at each falling edge, 56 mV on the 0.65 pF and the bank's
 own input, against the 63 mV simulated. Through 1 kOhm the same charge
-lands first on the bank's input alone. The figures bear on release 0.2,
-whose column feeds seven banks (section 15.3 of the plan), and are left
-as the stretch row's record; no design change was made for them.
+lands first on the bank's input alone. The kickback moves every trip
+point of the bank with the resistance of its sources, because the clock
+trunk couples more charge into vref than into vin. The offset rows hold
+with vin and vref each driven from at most 50 ohm. Through 1 kOhm on
+both inputs the trip points move upward and mean_offset fails at every
+corner. The figures bear on release 0.2, whose column feeds seven
+banks (section 15.3 of the plan), and are left as the stretch row's
+record; no design change was made for them.
