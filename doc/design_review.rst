@@ -1006,9 +1006,10 @@ or run that covers it, where one does.
      - Every patch is cut again against the tree.
      - test_patch_applies_without_offset_or_fuzz
    * - 33
-     - Through 1 kOhm on vin and vref, mean_offset fails at every
-       corner: the clock trunk couples more into vref than into vin.
-     - The datasheet asks for at most 50 ohm on each.
+     - Through 50 ohm on one input only, or 1 kOhm on both,
+       mean_offset fails: each clock edge kicks both inputs.
+     - The datasheet asks for equal source resistances of at most 50
+       ohm on vin and vref.
      - no project run
 
 8. Runs

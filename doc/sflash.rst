@@ -34,10 +34,12 @@ The ports of the bank are listed below.
      - 100 MHz clock, the units evaluate while it is high
    * - vin
      - in
-     - common input, driven from a source of at most 50 ohm (section 10)
+     - common input, driven through the same source resistance as vref,
+       at most 50 ohm (section 10)
    * - vref
      - in
-     - common reference, 0.9 V, driven from a source of at most 50 ohm
+     - common reference, 0.9 V, driven through the same source
+       resistance as vin, at most 50 ohm
    * - hit[30:0]
      - out
      - unit decisions, held while clk is low
@@ -579,10 +581,12 @@ The ports are listed below.
      - 100 MHz clock
    * - vin
      - in
-     - common input, driven from a source of at most 50 ohm (section 10)
+     - common input, driven through the same source resistance as vref,
+       at most 50 ohm (section 10)
    * - vref
      - in
-     - common reference, 0.9 V, driven from a source of at most 50 ohm
+     - common reference, 0.9 V, driven through the same source
+       resistance as vin, at most 50 ohm
    * - nth[4:0]
      - in
      - threshold n_th, static while the bank runs
@@ -806,10 +810,14 @@ of 2.5 um at about 0.3 fF/um of overlap, swinging 1.8 V, puts some
 42 fC on vin at each falling edge, 56 mV on the 0.65 pF and the bank's
 own input, against the 63 mV simulated. Through 1 kOhm the same charge
 lands first on the bank's input alone. The kickback moves every trip
-point of the bank with the resistance of its sources, because the clock
-trunk couples more charge into vref than into vin. The offset rows hold
-with vin and vref each driven from at most 50 ohm. Through 1 kOhm on
-both inputs the trip points move upward and mean_offset fails at every
-corner. The figures bear on release 0.2, whose column feeds seven
-banks (section 15.3 of the plan), and are left as the stretch row's
-record; no design change was made for them.
+point of the bank with the resistance of its sources. Equal resistances
+on vin and vref cancel most of it, and the rest remains because the
+clock trunk couples more charge into vref than into vin. The offset
+rows hold with vin and vref driven through equal source resistances of
+at most 50 ohm. With 50 ohm on one input and the other driven ideally,
+mean_offset fails at tt and ff_cold, and at ss_hot as well when the
+resistance is on vin. Through 1 kOhm on both inputs the trip points
+move upward and mean_offset fails at every corner. The figures bear on
+release 0.2, whose column feeds seven banks (section 15.3 of the plan),
+and are left as the stretch row's record; no design change was made for
+them.
