@@ -1007,7 +1007,7 @@ or run that covers it, where one does.
      - test_patch_applies_without_offset_or_fuzz
    * - 33
      - Through 50 ohm on one input only, or 1 kOhm on both,
-       mean_offset fails: each clock edge kicks both inputs.
+       mean_offset can fail: each clock edge kicks both inputs.
      - The datasheet asks for equal source resistances of at most 50
        ohm on vin and vref.
      - no project run
